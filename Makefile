@@ -1,0 +1,60 @@
+# wispram build, benches and sign-off
+
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/wispram.toml
+BENCH ?= checkerboard
+CORNER ?= typ
+OUT ?= build/sim/$(BENCH)-$(CORNER)
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist array cosim cosim-check sim timing test signoff clean
+
+all: netlist array cosim
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top .subckt line; it is put back so that plain ngspice reads the file too
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
+	rm -f build/netlist/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+array: netlist
+	$(PYTHON) spice/array.py --check
+	$(PYTHON) benches/retention_ic.py --check
+
+# the Verilator library of the self-test for d_cosim; vlnggen only takes .v names
+cosim: build/cosim/march_cosim.so
+
+build/cosim/march_cosim.so: rtl/march.sv rtl/march_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/march.sv build/cosim/march.sv
+	cp rtl/march_cosim.sv build/cosim/march_cosim.v
+	cd build/cosim && ngspice vlnggen march_cosim.v march.sv
+	test -f $@
+
+cosim-check: cosim
+	iverilog -g2012 -o build/cosim/standin benches/cosim_standin.v
+	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
+	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1
+
+# ten cycles of the whole array at typical, timed (the simulation budget's base figure)
+timing: all
+	signoff sim benches/timing.toml whole10 --corner typ --out build/timing -j 1
+
+test: all cosim-check
+	$(PYTHON) -m unittest discover -s tests -t . -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+* retention: standby current of the whole macro by block, fast corner
+
+.include spice/array.spice
+.include spice/replica.spice
+.include spice/rowdec.spice
+.include spice/timing.spice
+.include spice/wispram.spice
+.include benches/retention_ic.spice
+
+xdut clk ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ trim0 trim1 trim2 refen vdda vddr vddp vddv 0 wispram_core
+
+* one supply a block
+vdda vdda 0 pwl(0 0 20n {vdd})
+vddr vddr 0 pwl(0 0 20n {vdd})
+vddp vddp 0 pwl(0 0 20n {vdd})
+vddv vddv 0 pwl(0 0 20n {vdd})
+
+* One write of word 0's checkerboard 100 ns after the ramp, so that the last access is a write
+* and the WE flop holds 1; then CE and REFEN fall and CLK stays low.
+vclk clk_src 0 pwl(0 0 124.95n 0 125.05n {vdd} 129.95n {vdd} 130.05n 0)
+rclk clk_src clk 2k
+vce ce_src 0 pwl(0 0 119.95n 0 120.05n {vdd} 129.95n {vdd} 130.05n 0)
+rce ce_src ce 2k
+vwe we_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rwe we_src we 2k
+vrefen refen_src 0 pwl(0 0 20n {vdd} 149.95n {vdd} 150.05n 0)
+rrefen refen_src refen 2k
+va0 a0_src 0 0
+ra0 a0_src a0 2k
+va1 a1_src 0 0
+ra1 a1_src a1 2k
+va2 a2_src 0 0
+ra2 a2_src a2 2k
+va3 a3_src 0 0
+ra3 a3_src a3 2k
+vd0 d0_src 0 0
+rd0 d0_src d0 2k
+vd1 d1_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd1 d1_src d1 2k
+vd2 d2_src 0 0
+rd2 d2_src d2 2k
+vd3 d3_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd3 d3_src d3 2k
+vd4 d4_src 0 0
+rd4 d4_src d4 2k
+vd5 d5_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd5 d5_src d5 2k
+vd6 d6_src 0 0
+rd6 d6_src d6 2k
+vd7 d7_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd7 d7_src d7 2k
+vd8 d8_src 0 0
+rd8 d8_src d8 2k
+vd9 d9_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd9 d9_src d9 2k
+vd10 d10_src 0 0
+rd10 d10_src d10 2k
+vd11 d11_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd11 d11_src d11 2k
+vd12 d12_src 0 0
+rd12 d12_src d12 2k
+vd13 d13_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd13 d13_src d13 2k
+vd14 d14_src 0 0
+rd14 d14_src d14 2k
+vd15 d15_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+rd15 d15_src d15 2k
+vt0 trim0_src 0 0
+rt0 trim0_src trim0 2k
+vt1 trim1_src 0 0
+rt1 trim1_src trim1 2k
+vt2 trim2_src 0 0
+rt2 trim2_src trim2 2k
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
+cq4 q4 0 20f
+cq5 q5 0 20f
+cq6 q6 0 20f
+cq7 q7 0 20f
+cq8 q8 0 20f
+cq9 q9 0 20f
+cq10 q10 0 20f
+cq11 q11 0 20f
+cq12 q12 0 20f
+cq13 q13 0 20f
+cq14 q14 0 20f
+cq15 q15 0 20f
+
+.save i(vdda) i(vddr) i(vddp) i(vddv)
+.tran 1n 400n
+
+* 250 ns after the ramp and 150 ns after REFEN fell
+.meas tran array_ua avg par('-1e6*i(vdda)') from=270n to=400n
+.meas tran replica_ua avg par('-1e6*i(vddr)') from=270n to=400n
+.meas tran periphery_ua avg par('-1e6*i(vddp)') from=270n to=400n
+.meas tran reference_ua avg par('-1e6*i(vddv)') from=270n to=400n
+.meas tran current_ua param='array_ua + replica_ua + periphery_ua + reference_ua'
+.end

@@ -1,0 +1,430 @@
+"""Stimulus, ngspice runs and measurements for the wispram command benches."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PERIOD = 10e-9
+EDGE = 100e-12
+RAMP = 20e-9
+IDLE = 100e-9
+DRIVE_OHMS = 2000
+Q_LOAD = "20f"
+WORDS = 16
+BITS = 16
+
+# levels above the leaf cells, in the order ngspice needs them
+LEVELS = ["spice/replica.spice", "spice/rowdec.spice", "spice/timing.spice", "spice/wispram.spice"]
+ARRAYS = {"bench": "spice/array_bench.spice", "whole": "spice/array.spice"}
+
+# cells that hold real transistors in each array variant: (word, bit)
+REAL_CELLS = {
+    "bench": {(0, bit) for bit in range(BITS)} | {(word, 0) for word in range(1, WORDS)},
+    "whole": {(word, bit) for word in range(WORDS) for bit in range(BITS)},
+}
+
+PREFIX = "xdut.xcore."
+
+
+def ps(time):
+    """A time for a deck, to the picosecond: long runs lose their edges in a few significant digits."""
+    return f"{round(time * 1e12)}p"
+
+
+class BenchError(Exception):
+    """A simulation or a measurement that could not be made."""
+
+
+@dataclass(frozen=True)
+class Op:
+    kind: str  # "r" read, "w" write, "i" idle
+    address: int = 0
+    data: int = 0
+    trim: int = None  # a new TRIM code from this cycle on
+
+
+def checkerboard(address, inverse=False):
+    """Bit b of word w is (w + b) mod 2, so neighbours differ along rows and columns."""
+    word = sum(1 << bit for bit in range(BITS) if (address + bit) % 2)
+    return word ^ 0xFFFF if inverse else word
+
+
+def edge_time(cycle, start=IDLE):
+    """The rising edge of CLK that starts a cycle, at 50 %."""
+    return RAMP + start + PERIOD / 2 + cycle * PERIOD
+
+
+def _pwl(name, node, changes, high, end):
+    """A PWL source with EDGE-long ramps centred on each change; changes are (time, level 0 or 1)."""
+    points, level = [(0.0, 0.0)], 0
+    for time, new in changes:
+        if new == level:
+            continue
+        points += [(time - EDGE / 2, level * high), (time + EDGE / 2, new * high)]
+        level = new
+    points.append((end, level * high))
+    body = " ".join(f"{ps(t)} {v:.4g}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {node} {DRIVE_OHMS}"
+
+
+def stimulus(ops, vdd, trim, start=IDLE):
+    """Sources for the macro's pins: a supply ramp, then inputs that change on the falling edge of CLK."""
+    end = edge_time(len(ops) + 1, start)
+    lines = [f"vdd vdd 0 pwl(0 0 {ps(RAMP)} {vdd:.4g})",
+             f"vrefen refen_src 0 pwl(0 0 {ps(RAMP)} {vdd:.4g})", f"rrefen refen_src refen {DRIVE_OHMS}"]
+
+    clock = []
+    for cycle in range(len(ops) + 1):
+        clock += [(edge_time(cycle, start), 1), (edge_time(cycle, start) + PERIOD / 2, 0)]
+    lines.append(_pwl("clk", "clk", clock, vdd, end))
+
+    # inputs for cycle k settle from the falling edge before its rising edge
+    pins = {"ce": [], "we": []} | {f"a{n}": [] for n in range(4)} | {f"d{n}": [] for n in range(BITS)}
+    for cycle, op in enumerate(ops):
+        when = edge_time(cycle, start) - PERIOD / 2
+        pins["ce"].append((when, int(op.kind in "rw")))
+        pins["we"].append((when, int(op.kind == "w")))
+        for n in range(4):
+            pins[f"a{n}"].append((when, op.address >> n & 1))
+        for n in range(BITS):
+            pins[f"d{n}"].append((when, op.data >> n & 1))
+    for pin, changes in pins.items():
+        lines.append(_pwl(pin, pin, changes, vdd, end))
+
+    codes = [(RAMP, trim)] + [(edge_time(cycle, start) - PERIOD / 2, op.trim) for cycle, op in enumerate(ops) if op.trim is not None]
+    for n in range(3):
+        lines.append(_pwl(f"trim{n}", f"trim{n}", [(when, code >> n & 1) for when, code in codes], vdd, end))
+    lines += [f"cq{n} q{n} 0 {Q_LOAD}" for n in range(BITS)]
+    return "\n".join(lines)
+
+
+def instance():
+    pins = ["clk", "ce", "we", *(f"a{n}" for n in range(4)), *(f"d{n}" for n in range(BITS)),
+            *(f"q{n}" for n in range(BITS)), "trim0", "trim1", "trim2", "refen", "vdd", "0"]
+    return "xdut " + " ".join(pins) + " wispram"
+
+
+def saves(extra=()):
+    names = ["v(clk)", *(f"v(q{n})" for n in range(BITS)), f"v({PREFIX}sae)", f"v({PREFIX}vref)",
+             *(f"v({PREFIX}bl{n})" for n in range(BITS)), "i(vdd)", *extra]
+    return names
+
+
+def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
+    """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+    names = saves(extra_saves)
+    stop = edge_time(len(ops) + 1, start)
+    includes = [f'.include "{header}"', f'.include "{netlist}"',
+                *(f'.include "{ROOT / path}"' for path in [ARRAYS[array], *LEVELS])]
+    return "\n".join([
+        f"* {title}",
+        *includes,
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        instance(),
+        stimulus(ops, vdd, trim, start),
+        *extra,
+        ".save " + " ".join(names),
+        f".tran 200p {ps(stop)}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option acct",
+        "run",
+        "rusage all",
+        f"wrdata {table} " + " ".join(names),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(text, folder, name, minutes=120):
+    """Run one deck in its folder; return the table it wrote. Any ngspice error is fatal."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    table = folder / "table.txt"
+    table.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=minutes * 60)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
+    if done.returncode or problems or not table.exists():
+        raise BenchError(f"ngspice failed in {folder}/{name}.log: " + (problems[0] if problems else f"exit {done.returncode}"))
+    return read_table(table)
+
+
+def read_table(path):
+    """wrdata's text with one time column and a header of names, as {name: [values]}."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise BenchError(f"{path}: no header line of vector names")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise BenchError(f"{path}:{number}: {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: a value is not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise BenchError(f"{path}: no data")
+    return columns
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise BenchError(f"the table has no vector {name}")
+
+
+def value_at(table, name, time):
+    """Linear interpolation of a vector at one time."""
+    times, values = table["time"], column(table, name)
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{name} is asked for at {time:.4e} s, outside the run")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (time - times[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossing(table, name, level, after, before, rising=True):
+    """The first time in (after, before) at which a vector crosses a level in the given direction."""
+    times, values = table["time"], column(table, name)
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        if times[index - 1] >= before:
+            break
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            share = (level - low) / (high - low)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def expected_reads(ops):
+    """For each read: (cycle, address, the stored word), from a model of the array that starts unknown."""
+    memory, reads = {}, []
+    for cycle, op in enumerate(ops):
+        if op.kind == "w":
+            memory[op.address] = op.data
+        elif op.kind == "r":
+            if op.address not in memory:
+                raise BenchError(f"cycle {cycle} reads word {op.address} before any write")
+            reads.append((cycle, op.address, memory[op.address]))
+    return reads
+
+
+def count_errors(table, ops, vdd, real, start=IDLE):
+    """Wrong Q bits over the real cells, sampled at the rising edge after each read. Returns (errors, checked)."""
+    errors = checked = 0
+    for cycle, address, word in expected_reads(ops):
+        sample = edge_time(cycle + 1, start)
+        for bit in range(BITS):
+            if (address, bit) not in real:
+                continue
+            level = value_at(table, f"v(q{bit})", sample)
+            checked += 1
+            errors += int((level > vdd / 2) != bool(word >> bit & 1))
+    return errors, checked
+
+
+def access_times(table, ops, vdd, start=IDLE):
+    """CLK at 50 % to the last Q bit settled within 10 % of its final level, for each read whose Q changes."""
+    found = []
+    for cycle, _, _ in expected_reads(ops):
+        edge = crossing(table, "v(clk)", vdd / 2, edge_time(cycle, start) - PERIOD / 4, edge_time(cycle, start) + PERIOD / 4)
+        if edge is None:
+            raise BenchError(f"CLK has no rising edge near cycle {cycle}")
+        end = edge_time(cycle + 1, start)
+        latest = None
+        for bit in range(BITS):
+            name = f"v(q{bit})"
+            before, final = value_at(table, name, edge), value_at(table, name, end)
+            if abs(final - before) < vdd / 2:
+                continue
+            settled = _settled(table, name, final, 0.1 * vdd, edge, end)
+            latest = settled if latest is None else max(latest, settled)
+        if latest is not None:
+            found.append(latest - edge)
+    return found
+
+
+def _settled(table, name, final, band, after, before):
+    """The last time in (after, before) at which the vector is outside final +- band."""
+    times, values = table["time"], column(table, name)
+    last = after
+    for index in range(1, len(times)):
+        if times[index] <= after or times[index - 1] >= before:
+            continue
+        low, high = values[index - 1], values[index]
+        for edge in (final - band, final + band):
+            if (low - edge) * (high - edge) < 0:
+                share = (edge - low) / (high - low)
+                last = max(last, times[index - 1] + share * (times[index] - times[index - 1]))
+        if abs(high - final) > band and times[index] <= before:
+            last = max(last, times[index])
+    return last
+
+
+def read_swings(table, ops, vdd, real, start=IDLE):
+    """{cycle: [VDD less each real read-0 bit line at SAE's 50 % crossing, in mV]} for each read."""
+    found = {}
+    for cycle, address, word in expected_reads(ops):
+        fire = crossing(table, f"v({PREFIX}sae)", vdd / 2, edge_time(cycle, start), edge_time(cycle + 1, start))
+        if fire is None:
+            raise BenchError(f"SAE never rose in the read of cycle {cycle}")
+        found[cycle] = [1000 * (vdd - value_at(table, f"v({PREFIX}bl{bit})", fire))
+                        for bit in range(BITS) if (address, bit) in real and not word >> bit & 1]
+    return found
+
+
+def swings(table, ops, vdd, real, start=IDLE):
+    """Every real read-0 swing of the run, in mV."""
+    return [value for values in read_swings(table, ops, vdd, real, start).values() for value in values]
+
+
+def energy_pj(table, cycles, vdd, start=IDLE):
+    """Energy drawn from the VDD source over the given cycles, per cycle, in pJ."""
+    if not cycles:
+        raise BenchError("no cycles to take energy over")
+    times, current = table["time"], column(table, "i(vdd)")
+    total = 0.0
+    for cycle in cycles:
+        begin, end = edge_time(cycle, start), edge_time(cycle + 1, start)
+        if begin < times[0] or end > times[-1]:
+            raise BenchError(f"cycle {cycle} lies outside the run")
+        for index in range(1, len(times)):
+            left, right = max(times[index - 1], begin), min(times[index], end)
+            if right > left:
+                middle = (left + right) / 2
+                total += -value_at(table, "i(vdd)", middle) * (right - left)
+    return 1e12 * vdd * total / len(cycles)
+
+
+def smallest_passing(passes, codes=range(8)):
+    """The smallest code that passes, assuming that passing is monotonic in the code. passes(code) runs one test.
+    Code 0 is tried first, since it passes on most dies and then settles the search in one run; otherwise the
+    rest is bisected. Returns the code, or None when even the largest fails."""
+    if passes(codes[0]):
+        return codes[0]
+    low, high = codes[0] + 1, codes[-1] + 1
+    while low < high:
+        middle = (low + high) // 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle + 1
+    return low if low <= codes[-1] else None
+
+
+def procedure_code(cold, hot, largest=7):
+    """The larger of the two smallest passing codes plus one of guard, saturating, and the no-guard flag."""
+    if cold is None or hot is None:
+        raise BenchError("the trim procedure found no passing code at " + " and ".join(
+            name for name, code in (("-40 C", cold), ("105 C", hot)) if code is None))
+    base = max(cold, hot)
+    return min(base + 1, largest), int(base >= largest)
+
+
+def report(figures):
+    """Print figures as signoff reads them: name = number."""
+    for name, value in figures.items():
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            raise BenchError(f"the figure {name} has no value")
+        print(f"{name} = {value:.6g}")
+
+
+TRIM_VDD = 1.08
+TRIM_TEMPS = (-40, 105)
+
+
+def trim_ops(address=0):
+    """The procedure's test: a checkerboard and its inverse, written and read back on one word."""
+    word = checkerboard(address)
+    return [Op("w", address, word), Op("r", address), Op("w", address, word ^ 0xFFFF), Op("r", address)]
+
+
+def trim_procedure(folder, array="bench", start=IDLE, log=print):
+    """Smallest code passing at 1.08 V, cold and hot, at the corner's process; then one code of guard.
+    Returns (code, no_guard, {temperature: smallest passing code}, {temperature: VREF error at the first SAE, mV})."""
+    ops, real = trim_ops(), REAL_CELLS[array] & {(0, bit) for bit in range(BITS)}
+    smallest, vref_error = {}, {}
+    for temp in TRIM_TEMPS:
+        def passes(code):
+            table = run(deck(f"trim test, code {code}, {temp} C", ops, TRIM_VDD, temp, code, array, start),
+                        Path(folder) / f"trim_{temp}C_code{code}", "trim")
+            errors, _ = count_errors(table, ops, TRIM_VDD, real, start)
+            if temp not in vref_error:
+                vref_error[temp] = vref_error_mv(table, ops, TRIM_VDD, start)
+            log(f"# trim {temp} C code {code}: {errors} errors")
+            return errors == 0
+        smallest[temp] = smallest_passing(passes)
+    code, no_guard = procedure_code(smallest[TRIM_TEMPS[0]], smallest[TRIM_TEMPS[1]])
+    return code, no_guard, smallest, vref_error
+
+
+def vref_error_mv(table, ops, vdd, start=IDLE):
+    """VREF at the first SAE against VREF at the SAE of the last read, the same point of a later access."""
+    reads = [cycle for cycle, op in enumerate(ops) if op.kind == "r"]
+    if len(reads) < 2:
+        raise BenchError("VREF's error needs two reads")
+    levels = []
+    for cycle in (reads[0], reads[-1]):
+        fire = crossing(table, f"v({PREFIX}sae)", vdd / 2, edge_time(cycle, start), edge_time(cycle + 1, start))
+        if fire is None:
+            raise BenchError(f"SAE never rose in the read of cycle {cycle}")
+        levels.append(value_at(table, f"v({PREFIX}vref)", fire))
+    return 1000 * abs(levels[0] - levels[1])
+
+
+def release_saves():
+    """The amplifiers' two outputs and PREB, for release_ps."""
+    return ([f"v({PREFIX}so{bit})" for bit in range(BITS)] + [f"v({PREFIX}xsa{bit}.sob)" for bit in range(BITS)]
+            + [f"v({PREFIX}preb)"])
+
+
+def release_ps(table, cycle, vdd, start=IDLE):
+    """Time from the last amplifier's output crossing VDD/2 to PREB falling, in the read of one cycle, in ps.
+    Each amplifier rests with both outputs high, and one of them falls when it resolves."""
+    begin, end = edge_time(cycle, start), edge_time(cycle + 1, start)
+    latest = None
+    for bit in range(BITS):
+        times = [crossing(table, name, vdd / 2, begin, end, rising=False)
+                 for name in (f"v({PREFIX}so{bit})", f"v({PREFIX}xsa{bit}.sob)")]
+        times = [time for time in times if time is not None]
+        if not times:
+            raise BenchError(f"amplifier {bit} never resolved in the read of cycle {cycle}")
+        latest = min(times) if latest is None else max(latest, min(times))
+    precharge = crossing(table, f"v({PREFIX}preb)", vdd / 2, latest, end, rising=False)
+    if precharge is None:
+        raise BenchError(f"PREB never fell after the amplifiers resolved in cycle {cycle}")
+    return 1e12 * (precharge - latest)

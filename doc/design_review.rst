@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of wispram was reviewed before design by readers who had only the requirements and the plan. Each finding below gives the failing case they worked, its severity, the fix as built, and the test or run that covers it. The test rows are the project's own rows in the sign-off configuration, printed by every CI run. A second reading of the plan found the cases C1 to C3 at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR1
+     - A read 0 at slow: a precharge restarted by SAE lifts the bit line past VREF while the latch is still regenerating, and the replica line climbs back through its trip inverter and drops SAE early.
+     - serious
+     - Precharge (array and replica) restarts only when the access latch clears, which waits for a dummy amplifier on the replica line to resolve plus four gate delays. SAE is the AND of the replica trip and the access latch, so it stays high until precharge restarts.
+     - Release margin from the last amplifier output at VDD/2 to PREB falling, at least 50 ps: ``dr1_release`` (procedure's code, every corner, checkerboard bench) and ``dr1_release_code0`` (code 0, every corner, codes bench).
+   * - DR2
+     - A read 1 at fast: an input device of about 0.3 um2 kicks about 120 mV onto a floating bit line while VREF on its decoupling does not move.
+     - serious
+     - Each amplifier samples VREF onto a local capacitor through a PMOS switch that opens with PREB, so both inputs float with matched capacitance and see the same PREB feedthrough when SAE fires.
+     - ``dr2_trip`` (trip point within 10 mV of zero at slow and fast, sense_trip bench with the real vref block and a floating line) and ``dr2_read1`` (read 1 at fast with a +3 sigma threshold shift on the bit-line input).
+   * - DR3
+     - The first read of a short trim bench comes 20 ns after the ramp, while VREF is still 100 to 400 mV off, so the code depends on when the bench starts.
+     - serious
+     - Every bench ramps VDD with REFEN high and waits 100 ns with CLK low. The vref block is a compensated divider whose capacitors hold the resistor ratio, so it follows a supply ramp at once.
+     - ``dr3_vref_error`` (VREF at the first SAE within 2 mV, checkerboard bench), ``dr3_settle_ramp`` and ``dr3_settle_refen`` (under 100 ns at slow, vref_settle bench), ``dr3_same_code`` (trim started 100 ns and 300 ns after the ramp, trim_start bench).
+   * - DR4
+     - The cell reads at 25 to 35 uA at slow, so a gate delay is worth about 90 mV of swing and a gate-delay trim step lands swing outside 150 to 450 mV.
+     - serious
+     - The trim switches binary-weighted MIM loads onto the replica bit line, so a step is a fixed share of the replica's delay and finer than a gate delay.
+     - ``dr4_code0`` (code 0 at least 170 mV at slow and sf), ``dr4_step`` (no step above 50 mV, every corner), both from the codes bench, and ``dr4_swing_at_code`` (at most 400 mV at the procedure's code, checkerboard bench).
+   * - DR5
+     - The self-test and the benches launch inputs on the sampling edge, so address, data and WE can split between two operations.
+     - major
+     - The self-test controller and every bench change inputs on the falling edge of CLK and sample Q on the rising edge. The measured setup and hold are not built yet.
+     - The cosim check launches on the falling edge and gives the same results with 10 ps and 1 ns bridges. The input-timing bench is not built yet.
+   * - DR6
+     - Power-up can wake the access latch in a read with precharge on, so the replica never trips and a word line stays open.
+     - major
+     - Every state that holds a word line ends at its own timeout in the delay line (T2 for a read and for write phase 1, T4 for phase 2), whatever SAE does.
+     - ``dr6_idle`` and ``dr6_errors`` (powerup bench at slow and fast, from each state of the access latch and the WE flop).
+   * - DR7
+     - The periphery leaks about 1.8 uA at fast, more than its budget line.
+     - major
+     - Budgeted by block and measured from separate supply pins of the core.
+     - ``retention`` and the rows ``retention_array``, ``retention_replica``, ``retention_periphery`` and ``retention_reference`` (retention bench at fast).
+   * - DR8
+     - The benches overrun CI's time and the default run limit.
+     - major
+     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure bisects the code.
+     - The simulation budget in the README, with the CPU time of each bench in one full sign-off run.
+   * - DR9
+     - With one full row and one full column as transistors, the other words read 1 whatever was written.
+     - minor
+     - While the array is schematic, errors and swing are counted over the 31 real cells, energy over the accesses to the full row and access over reads whose Q changes. Each figure says which cells it counts.
+     - The checkerboard bench prints the number of real cells that it counts.
+   * - DR10
+     - A smallest passing code of 7 has no guard code, and an unknown read can pass a self-test that compares with !=.
+     - minor
+     - The procedure's guard saturates at 7 with a no-guard flag, and a procedure that finds no code fails its bench. The self-test compares with !==. Its Icarus bench is not built yet.
+     - Unit tests of the procedure (tests/test_measure.py). The bist bench around the model is not built yet.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - C1
+     - With solid data every bit line falls together, so neighbour coupling costs no swing, and a self-test on solid data can accept a code that fails on mixed data.
+     - major
+     - The self-test controller has a row-checkerboard background beside solid data, and its sweep accepts a code only when both pass. The benches' trim procedure reads a checkerboard and its inverse on the full row, and the array netlists carry the coupling between neighbouring bit lines.
+     - The cosim check (phases 3 and 4: a code that passes solid data and fails mixed data against the stand-in); the march bench runs the checkerboard background.
+   * - C2
+     - With a standby header, gated outputs that drive powered gates float at mid-level, and a retention figure taken 200 ns after the ramp misses it.
+     - major
+     - No header is fitted: the macro draws about 2.5 uA at fast without one. If one is added, every gated output that drives a powered gate must be clamped while REFEN is low. The retention bench already ends with a write and reads current 250 ns after the ramp.
+     - Not built yet (listed in signoff/pending).
+   * - C3
+     - The model accepts a read 10 ns after REFEN rises, while VREF is still near VDD, and a write in standby that the macro would lose.
+     - major
+     - The model must report any access while REFEN is low or within 100 ns of its rise, return X for such reads and mark such a write's word unknown. The datasheet states that CE must be low while REFEN is low and for 100 ns after it rises.
+     - Not built yet (listed in signoff/pending).

@@ -1,0 +1,79 @@
+# Design notes
+
+Each entry is a design failure met while building wispram: what failed, why, and what fixed it.
+
+## Bitcell write margin too small with a minimum-length pull-up
+
+With the pull-up at 0.15u/0.13u the slow-corner write margin came out at 120 mV, short of the 200 mV mean we want. The pull-up was already at the kit's minimum width, so it could only be weakened by length. We raised its length to 0.35u. In this kit the PMOS leaks less as L grows (at fast, 1.45 nA at 0.13u against 0.61 nA at 0.25u for the same width), so standby current improved as well. The NMOS devices stay at 0.13u because their leakage rises with length (reverse short-channel effect). The write_margin bench at slow over 40 samples then gave a mean of 215 mV and a sigma of 16 mV.
+
+## Read stability lost with the weaker pull-up
+
+The longer pull-up lowered the read static noise margin. The pull-down was widened from 0.3u to 0.4u, which gave a read SNM of 147 mV at fast and 154 mV at fs, and mean less three sigma of about 100 mV over 40 samples at fast.
+
+## Write stacks too weak against the cell
+
+With 0.6u devices in both series positions of the column's pull-down stacks, a bit line being written stalled near 140 mV at typical against the cell's access and pull-up path, and at slow a stand-in cell failed to take a 0 within the phase. The enables (next to the bit line) went to 1.2u and the data devices to 2.0u. The data devices load only their own flop, so the shared W0EN and W1EN lines stay at 16 times 1.2u. The line then reaches 10 % of VDD in 203 ps at slow and holds near 40 mV against the cell.
+
+## Slow clock-to-Q in the input flop
+
+The first flop gave Q after 257 ps and QB after 365 ps at typical. The predecoders' gate load was larger than assumed, and the bench's CLKB lagged CLK by 100 ps, which left the slave gate conducting through its NMOS alone on a rising node. Larger slave-path and output devices and a balanced clock brought Q to 102 to 117 ps and QB under 203 ps.
+
+## Clock race at the falling edge
+
+With CLKB a whole buffer stage (189 ps at slow) behind CLK, new data leaked through both PMOS transmission gates while CLK fell and CLKB had not yet risen, and Q glitched to 179 mV before recovering. The timing block's clock buffer must keep CLKB within about 100 ps of CLK at slow.
+
+## Sense amplifier offset too large in a single-stage latch
+
+The first sense amplifier was a single latch with the NMOS input pair in its tail path. With both inputs near VDD the input pair runs in triode, so the latch's own NMOS mismatch counts one for one against the input, and mismatch gave a sigma of 24 mV (about 70 mV at three sigma, against 35 mV). Resetting the drains to VDD or weakening the tail brought the latch's weight only to between 0.55 and 1.1 of the input's. We replaced it with an integrating first stage (input pair into PMOS reset devices) followed by a NOR latch, which measured 9.8 mV sigma over 20 samples at typical. The price is speed: it resolves in about 520 ps at slow, where the latch devices regenerate in weak inversion.
+
+## Sense amplifier decisions biased by the stored Q
+
+A NAND output latch driven straight from the comparator loaded its two outputs unequally, because its NMOS channel state followed the stored Q, and the trip moved with the previous read. Equal inverters now buffer the comparator outputs (SO and its complement), and the NAND latch hangs on them. The same change removed 2.3 mV of hysteresis. An earlier single-stage version also left its internal drains 37 mV apart after a read, shifting the next trip by 12.6 mV, which an equalizing device cured before the two-stage design removed those nodes.
+
+## Q driver too weak
+
+The first Q driver took 250 ps to pull 20 fF down at slow. It was widened, with its PMOS at L 0.2u, which leaks a quarter of an L 0.13u device at fast.
+
+## A plain RC reference could not both settle and hold still
+
+With 1.8 pF on the 6.3 kOhm tap, VREF settled in 67 ns but moved 10 mV under 17 amplifiers' sampling, and more capacitance would break the 100 ns settling. The reference is now a compensated divider: a capacitor from VREF to VDD and one from VREF to the footer, in the inverse ratio of the resistors, so VREF follows a supply ramp and REFEN at once and its 3.8 pF only has to hold it still.
+
+## Local reference sample matched to the wrong bit line
+
+The amplifier's local VREF capacitor was first sized for the 20 fF bit line of the plan. The array's netlist gives 8.6 fF for the array's part of the line, and with the column and the amplifier's input the line is near 14 fF, so the PREB feedthrough on the two inputs no longer matched. The sample capacitor went from 20 fF to 9.8 fF, and the trip bench's floating line now holds the array's 8.6 fF and a real column. The trip point then measured -7.6 to -7.7 mV at slow, typical and fast.
+
+## Sense enable far too late: 830 mV of swing at SAE
+
+The first timing block drove SAE, PREB and the enables from unit gates into inverters of sixteen times unit size, so each stage had a fanout near 16. At typical SAE came 264 ps after the replica bit line crossed half supply, and the read-0 bit line had fallen 830 mV by then. The bit line is only about 14 fF with the column and amplifier (the plan assumed 20 fF), so the cell moves it at 4 to 7 mV/ps and a gate delay is worth well over 100 mV. We buffered the access latch (ACT through an inverter and an inverter of four times unit), put three NAND3 gates in parallel ahead of the SAE driver and three NAND2 gates ahead of the PREB driver, and launched the replica word line from T1, two gate delays ahead of WLEN, so that the replica's discharge and the SAE path together land SAE a fixed time after WL.
+
+## Replica word line rose while precharge was still on
+
+With T1 taken from the unbuffered latch, the replica word line rose 87 ps before PREB released precharge, so the replica cells fought the replica precharge. T1 and the PREB driver now both hang on the buffered ACT, and PREB rises about two gate delays before the replica word line.
+
+## Trim steps not monotonic with PMOS switches
+
+The trim loads were first switched by PMOS devices alone. Near the trip level (about half supply) a PMOS with its gate at 0 barely conducts, so the four-unit load was partly cut off and code 4 gave 6 mV less swing than code 3. The switches are now transmission gates whose widths scale with their load. The codes bench then gave steps of 25 to 40 mV at all five corners.
+
+## Swing at code 0 out of range
+
+With k = 3 and no fixed load on the replica line, code 0 gave 55 mV at typical. With the transmission gates and a 10 fF fixed load it gave 324 mV, with steps near 58 mV. The sensitivity is about 82 mV per fF over k, so we went to k = 5 replica cells and a fixed MIM load of about 21 fF. The codes bench then gave a code-0 swing of 208 to 274 mV over the five corners and steps of 25 to 40 mV.
+
+## VREF error read from the wrong reference point
+
+The first VREF-error figure compared VREF at the first SAE with VREF at the end of the run, and gave 2.8 mV against a limit of 2 mV. The difference was the disturbance of an access (the amplifiers' sampling switches and PREB edges), not start-up settling. The figure now compares VREF at the first SAE with VREF at the SAE of the last read of the same run, which isolates settling, and reads about 0.1 mV.
+
+## PWL edges lost in long runs
+
+The march deck's PWL times were written with five significant digits. Past 1 us that is 100 ps of resolution, so the clock's 100 ps edges collapsed and ngspice warned of non-increasing time points. Times are now written to the picosecond.
+
+## Power-up evidence taken from PREB
+
+The power-up bench first judged whether the access latch woke high from a PREB crossing of half the final supply. An access woken in a write ran and ended during the supply ramp, with PREB following a supply still below 0.4 V, so the bench reported the state as not set. The evidence is now ACT itself rising above half the final supply during the first period.
+
+## Self-test wrapper ports wider than 32 bits corrupted
+
+A 40-bit d_cosim port came back with bits 33 and 39 showing up as bits 1 and 7, because ngspice 45's Verilator shim tests a bit with a 32-bit shift. The wrapper keeps each of its two vectors within 32 bits, and the controller's counts are read out a nibble at a time through a view select. Two further traps of this ngspice met on the way: vlnggen given a .sv name writes a hidden .so, so the build copies the wrapper under a .v name, and two d_cosim instances in one deck crash at setup unless the second has irreversible=2.
+
+## The slow corner costs four times as much per iteration
+
+At ss and -40 C the device evaluation took 3.4 to 3.7 times as long per Newton iteration as at typical (397 s against 116 s for the same trim deck, with equal iteration counts; tt at -40 C and ss at 27 C both took 116 s). The trim search now tries code 0 first, which settles it in one run per temperature on most dies, and the checkerboard bench's time limit is 100 minutes.

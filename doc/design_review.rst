@@ -88,5 +88,5 @@ Second reading of the plan
    * - C3
      - The model accepts a read 10 ns after REFEN rises, while VREF is still near VDD, and a write in standby that the macro would lose.
      - major
-     - The model must report any access while REFEN is low or within 100 ns of its rise, return X for such reads and mark such a write's word unknown. The datasheet states that CE must be low while REFEN is low and for 100 ns after it rises.
+     - The model must report any access while REFEN is low or within 100 ns of its rise, return X for such reads and mark such a write's word unknown. The README states that CE must be low while REFEN is low and for 100 ns after it rises.
      - Not built yet (listed in signoff/pending).

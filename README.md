@@ -54,10 +54,10 @@ Other tools used as installed on the machine: xschem (netlists), ngspice 45 with
 | D[15:0] | input | Write data, sampled. |
 | Q[15:0] | output | Read data. Q changes only in a read and holds through writes, idle cycles and standby. |
 | TRIM[2:0] | input | Sense-enable delay code, static. Code 0 is the shortest delay. |
-| REFEN | input | Reference enable, static. Low is standby, where reads are invalid. |
+| REFEN | input | Reference enable, static. Low is standby. CE must be low while REFEN is low and for 100 ns after it rises: a read in that time gives no valid data and a write may be lost. |
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for array and periphery. |
 
-Inputs change on the falling edge of CLK. The first access after power-up, or after REFEN rises, must come at least 100 ns after VDD and REFEN are both up.
+Inputs change on the falling edge of CLK. The first access after power-up, or after REFEN rises, must come at least 100 ns after VDD and REFEN are both up, since VREF settles within 100 ns of either.
 
 ## How it works
 

@@ -69,7 +69,8 @@ def deck(vdd, temp, code, array="whole"):
         f".model adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=100p fall_delay=100p)",
         f".model dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p)",
         ".save v(clk) v(pass) v(fail) v(no_guard) v(rep3) v(rep2) v(rep1) v(rep0) v(ce) i(vdd)",
-        f".tran 200p {sram.ps(stop)}",
+        # a 1 ns step ceiling: the edges set the step in every access, and idle stretches need no finer one
+        f".tran 1n {sram.ps(stop)}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
         "wrdata table.txt v(clk) v(pass) v(fail) v(no_guard) v(rep3) v(rep2) v(rep1) v(rep0) v(ce)",
         ".endc", ".end",

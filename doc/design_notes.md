@@ -74,6 +74,10 @@ The power-up bench first judged whether the access latch woke high from a PREB c
 
 A 40-bit d_cosim port came back with bits 33 and 39 showing up as bits 1 and 7, because ngspice 45's Verilator shim tests a bit with a 32-bit shift. The wrapper keeps each of its two vectors within 32 bits, and the controller's counts are read out a nibble at a time through a view select. Two further traps of this ngspice met on the way: vlnggen given a .sv name writes a hidden .so, so the build copies the wrapper under a .v name, and two d_cosim instances in one deck crash at setup unless the second has irreversible=2.
 
-## The slow corner costs four times as much per iteration
+## The slow corner costs two to four times as much per iteration
 
-At ss and -40 C the device evaluation took 3.4 to 3.7 times as long per Newton iteration as at typical (397 s against 116 s for the same trim deck, with equal iteration counts; tt at -40 C and ss at 27 C both took 116 s). The trim search now tries code 0 first, which settles it in one run per temperature on most dies, and the checkerboard bench's time limit is 100 minutes.
+At ss and -40 C the same trim deck took 2.4 to 3.4 times as long as at typical with equal iteration counts, and the slow checkerboard's main run took 77 minutes where the other corners took 32 (2608 s of it factoring). This was first put down to device evaluation; the acct figures of the CI run at commit 5e5a6d3 (2026-12-25) showed otherwise: device load took 211 s at slow and 205 s at sf, but matrix factoring took 310 s against 14 s. At that corner the default sparse solver reorders its pivots into a heavy fill. The same deck with ngspice's KLU solver took 142 s, with 4 s of factoring, the same 2181 accepted time points and the same outputs to within 3 nV, so every bench now runs KLU. The trim search still tries code 0 first, which settles it in one run per temperature on most dies.
+
+## The self-test run past its time limit in CI
+
+In the CI run at commit 5e5a6d3 (2026-12-25) the march bench had not finished after its 110 minutes, while every other bench finished. Its ngspice run spends about 32 s of CPU per cycle beside three other runs (22.8 ms per Newton iteration over 3041 transistors, about 380 time points of 3.5 iterations per cycle), so its 163 cycles need about 87 minutes alone; beside seven others every run slowed by half (the ten-cycle timing run: 702 s of CPU beside the full CI run, 465 s beside one other run), which put the march past its limit. Neither a larger truncation tolerance nor a higher iteration limit changed the time points, so the step is set by the circuit's edges. CI now runs signoff on half the cores, and the march deck's step ceiling is 1 ns in place of 200 ps, which cut the time points of the idle start by four fifths and those of a cycle by about a twentieth.

@@ -50,7 +50,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR8
      - The benches overrun CI's time and the default run limit.
      - major
-     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure bisects the code.
+     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure tries code 0 first, then bisects. Every bench runs ngspice's KLU solver, CI gives signoff half the cores so that the march, the longest run, keeps the speed of a core of its own, and the march's step ceiling is 1 ns.
      - The simulation budget in the README, with the CPU time of each bench in one full sign-off run.
    * - DR9
      - With one full row and one full column as transistors, the other words read 1 whatever was written.

@@ -81,3 +81,7 @@ At ss and -40 C the same trim deck took 2.4 to 3.4 times as long as at typical w
 ## The self-test run past its time limit in CI
 
 In the CI run at commit 5e5a6d3 (2026-12-25) the march bench had not finished after its 110 minutes, while every other bench finished. Its ngspice run spends about 32 s of CPU per cycle beside three other runs (22.8 ms per Newton iteration over 3041 transistors, about 380 time points of 3.5 iterations per cycle), so its 163 cycles need about 87 minutes alone; beside seven others every run slowed by half (the ten-cycle timing run: 702 s of CPU beside the full CI run, 465 s beside one other run), which put the march past its limit. Neither a larger truncation tolerance nor a higher iteration limit changed the time points, so the step is set by the circuit's edges. CI now runs signoff on half the cores, and the march deck's step ceiling is 1 ns in place of 200 ps, which cut the time points of the idle start by four fifths and those of a cycle by about a twentieth.
+
+## The power-up bench stopped on a singular matrix under KLU
+
+In the CI run at commit 1ae09ea, the first with KLU, the power-up bench at slow stopped: the operating point that its .ic lines force while the supply is still at 0 V was singular to KLU (the noise node of a word-line driver's NMOS), and the bench treats any singular-matrix warning as a failure. Under the default sparse solver, as in the CI run before, it was not. The power-up decks now take the sparse solver back; the bench then met its three rows at slow and fast (`signoff sim`, 2026-12-25), 16.6 minutes at slow.

@@ -27,7 +27,47 @@ Every block is transistors on the kit's devices. Nothing is drawn yet, so every 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. The figures are those of the CI run on a clean clone of commit 1ae09ea on 2026-12-25 (`.ci/run`, signoff 1.6c, 8 cores), except the three power-up rows, which that run did not measure at slow (see below). Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample.
+
+| Row | Limit | typ | slow | fast | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| march_typ: March C- fails, whole array | at most 0 | 0 (161 cycles) | - | - | - | - | met |
+| function_typ: checkerboard errors | at most 0 | 0 | - | - | - | - | met |
+| function: checkerboard errors (over 31 real cells) | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
+| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.567) | 2.501 | (1.147) | (2.000) | (2.011) | met, stretch met |
+| swing_low: smallest read-0 swing, mV | at least 150 | 244.0 | 274.0 | 282.6 | 286.5 | 219.0 | met |
+| swing_high: largest read-0 swing, mV | at most 450 | 275.3 | 298.5 | 321.6 | 308.3 | 249.6 | met |
+| energy per access, pJ | at most 4 | 2.383 | (1.862) | (3.099) | (1.910) | (1.937) | met |
+| function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | met |
+| write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 167.6 | - | - | - | met |
+| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.458 | - | - | met, stretch missed |
+| model_agreement, bist_bench, bist_reset, flow rows | | | | | | | not built yet (pending) |
+
+Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row.
+
+The design review's rows, from the same run:
+
+| Row | Limit | typ | slow | fast | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| dr1_release, ps | at least 50 | 518 | 681 | 386 | 559 | 661 | met |
+| dr1_release_code0, ps | at least 50 | 522 | 704 | 387 | 575 | 667 | met |
+| dr2_trip, mV | -10 to 10 | - | -7.71 | -7.57 | - | - | met |
+| dr2_read1 | at least 1 | - | - | 1 | - | - | met |
+| dr3_vref_error, mV | at most 2 | 0.111 | 0.304 | 0.024 | 0.102 | 0.124 | met |
+| dr3_settle_ramp, ns | at most 100 | - | 0 | - | - | - | met |
+| dr3_settle_refen, ns | at most 100 | - | 17.9 | - | - | - | met |
+| dr3_same_code, codes | at most 0 | - | 0 | - | - | - | met |
+| dr4_code0, mV | at least 170 | - | 259.3 | - | 271.7 | - | met |
+| dr4_step, mV | at most 50 | 39.8 | 38.6 | 40.1 | 34.5 | 38.2 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 29.5 | 27.7 | 29.8 | 25.9 | 24.6 | met |
+| dr4_swing_at_code, mV | at most 400 | 275.3 | 298.5 | 321.6 | 308.3 | 249.6 | met |
+| dr6_idle, dr6_errors, dr6_states_set | at most 0 | - | 0, 0, 0 | 0, 0, 0 | - | - | met (see below) |
+| retention_array, uA | at most 2 | - | - | 0.479 | - | - | met |
+| retention_replica, uA | at most 0.2 | - | - | 0.030 | - | - | met |
+| retention_periphery, uA | at most 1.5 | - | - | 1.936 | - | - | missed (pending) |
+| retention_reference, uA | at most 0.05 | - | - | 0.013 | - | - | met |
+
+The power-up bench failed at slow in that run: with the KLU solver, which every bench has used since commit 1ae09ea, the operating point that its .ic lines force at 0 V supply was singular, and the bench stops on any singular-matrix warning. The bench now takes ngspice's default sparse solver back. The power-up figures above come from that bench at commit ba7ea30, run alone at slow and at fast with `signoff sim` on 2026-12-25: every state woke as set, precharge on and every line low one period after power-up, and the word written and read back without error. No full CI run has been made at that commit yet.
 
 ## Running it
 
@@ -88,7 +128,24 @@ While the array is schematic, the benches hold one full row (word 0) and one ful
 
 ## Simulation budget
 
-SIMULATION_BUDGET
+The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
+
+CPU time of each bench in the CI run of commit 1ae09ea (summed from ngspice's own elapsed times and each run's folder; every ngspice run is single-threaded):
+
+| Bench | Runs | Core-minutes | Longest run, minutes |
+|---|---|---|---|
+| march (trim at two temperatures, then March C- on the whole array) | 1 | 88.8 | 88.8 |
+| checkerboard, five corners | 5 | 143.9 | 30.5 |
+| sense, ten samples | 10 | 71.0 | 7.4 |
+| codes, five corners | 5 | 18.9 | 4.0 |
+| powerup, two corners | 2 | 7.7 (stopped at slow, see the results; alone at slow with the sparse solver it took 16.6) | 5.5 |
+| trim_start | 1 | 9.2 | 9.2 |
+| sense_trip, retention, vref_settle, write_margin (40 samples) | 44 | 4.0 | 1.5 |
+| all benches | | about 344 | |
+
+The sign-off took 89 minutes of wall time (5,327 s) with `-j 4` on 8 cores, and the whole of CI about 90 minutes. The march sets that time: it starts first and its one ngspice run takes about 84 minutes, at about 31 s per cycle over 163 cycles (the run uses ngspice's default tolerance and a 1 ns step ceiling, against the figures' 1e-4). CI gives signoff half of the cores (at least 2), so that the march keeps the speed of a core of its own while the other benches share the rest; in that run the other benches ended a minute before it. The power-up bench at slow, which stopped early in that run, adds about 14 core-minutes to the other cores, about 358 in all.
+
+A 2-core machine does not fit CI's 120 minutes: about 358 core-minutes on two cores is near three hours. Only the 8-core machine has been run.
 
 ## Repository
 

@@ -157,11 +157,18 @@ def run(text, folder, name, minutes=120):
                           timeout=minutes * 60)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
+    problems = log_problems(log)
     if done.returncode or problems or not table.exists():
         raise BenchError(f"ngspice failed in {folder}/{name}.log: " + (problems[0] if problems else f"exit {done.returncode}"))
     return read_table(table)
+
+
+def log_problems(log):
+    """The lines of an ngspice log that make its run worthless: an error, a stalled or aborted transient, a singular
+    matrix, or an operating point that failed and fell back to a transient one, which leaves latches metastable."""
+    return [line for line in log.splitlines()
+            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix"
+                         r"|Transient op started", line)]
 
 
 def read_table(path):

@@ -148,5 +148,17 @@ class Patterns(unittest.TestCase):
             sram.report({"access_ns": float("nan")})
 
 
+class NgspiceLog(unittest.TestCase):
+    def test_operating_point_fallback_fails(self):
+        problems = sram.log_problems((HERE / "cases" / "ngspice_op_fallback.log").read_text())
+        self.assertEqual(problems, ["Note: Transient op started"])
+
+    def test_gmin_stepping_that_converges_passes(self):
+        self.assertEqual(sram.log_problems((HERE / "cases" / "ngspice_clean.log").read_text()), [])
+
+    def test_singular_matrix_fails(self):
+        self.assertTrue(sram.log_problems("Warning: singular matrix:  check node n1\n"))
+
+
 if __name__ == "__main__":
     unittest.main()

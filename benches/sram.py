@@ -165,10 +165,11 @@ def run(text, folder, name, minutes=120):
 
 def log_problems(log):
     """The lines of an ngspice log that make its run worthless: an error, a stalled or aborted transient, a singular
-    matrix, or an operating point that failed and fell back to a transient one, which leaves latches metastable."""
+    matrix, an operating point that failed and fell back to a transient one, which leaves latches metastable, or an
+    .ic on a node that the netlist does not have, which ngspice drops with a warning and so starts the wrong state."""
     return [line for line in log.splitlines()
             if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix"
-                         r"|Transient op started", line)]
+                         r"|Transient op started|IC on non-existent node", line)]
 
 
 def read_table(path):

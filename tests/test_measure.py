@@ -159,6 +159,10 @@ class NgspiceLog(unittest.TestCase):
     def test_singular_matrix_fails(self):
         self.assertTrue(sram.log_problems("Warning: singular matrix:  check node n1\n"))
 
+    def test_ic_on_missing_node_fails(self):
+        problems = sram.log_problems((HERE / "cases" / "ngspice_ic_missing.log").read_text())
+        self.assertEqual(problems, ["Warning : IC on non-existent node - xdut.xcore.xarr.xr0c0.q, ignored"])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check sim timing test signoff clean
+.PHONY: all netlist array cosim cosim-check sim timing crossings test signoff clean
 
 all: netlist array cosim
 
@@ -49,6 +49,10 @@ sim: all
 # ten cycles of the whole array at typical, timed (the simulation budget's base figure)
 timing: all
 	signoff sim benches/timing.toml whole10 --corner typ --out build/timing -j 1
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings:
+	signoff sim benches/crossings.toml write_margin sense_trip vref_settle codes retention --corner ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 test: all cosim-check
 	$(PYTHON) -m unittest discover -s tests -t . -q

@@ -10,14 +10,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sram  # noqa: E402
 from sram import Op  # noqa: E402
 
+# the inverse checkerboard, set with .ic before the supply ramp
+BACKGROUND = {address: sram.checkerboard(address, inverse=True) for address in range(sram.WORDS)}
+HELD_CHECK = sram.RAMP + sram.IDLE / 2
+
 
 def sequence():
-    """Write every word, read each and write its inverse, read every word again."""
-    ops = [Op("w", address, sram.checkerboard(address)) for address in range(sram.WORDS)]
-    for address in range(sram.WORDS):
-        ops += [Op("r", address), Op("w", address, sram.checkerboard(address, inverse=True))]
-    ops += [Op("r", address) for address in range(sram.WORDS)]
-    return ops
+    """Word 0 reads its background, then takes the checkerboard and its inverse, each read back; every other word
+    reads its background, takes the checkerboard and reads it; word 0 is read once more at the end, after the
+    column's traffic. Every real cell is then read at both levels, and word 0 written at both."""
+    ops = [Op("r", 0), Op("w", 0, sram.checkerboard(0)), Op("r", 0),
+           Op("w", 0, sram.checkerboard(0, inverse=True)), Op("r", 0)]
+    for address in range(1, sram.WORDS):
+        ops += [Op("r", address), Op("w", address, sram.checkerboard(address)), Op("r", address)]
+    return ops + [Op("r", 0)]
+
+
+# the alternating writes and reads of the full row, for energy
+ROW_CYCLES = [1, 2, 3, 4]
 
 
 def main():
@@ -31,23 +41,35 @@ def main():
 
     ops = sequence()
     real = sram.REAL_CELLS[args.array]
+    cells = sram.array_cells(sram.netlist_files(args.array), real)
+    levels = {(word, bit): BACKGROUND[word] >> bit & 1 for word, bit in cells}
     table = sram.run(sram.deck(f"checkerboard at code {code}", ops, vdd, temp, code, args.array,
-                               extra_saves=sram.release_saves()), folder / "main", "main")
-    errors, checked = sram.count_errors(table, ops, vdd, real)
-    access = sram.access_times(table, ops, vdd)
-    swing = sram.swings(table, ops, vdd, real)
-    release = [sram.release_ps(table, cycle, vdd) for cycle, _, _ in sram.expected_reads(ops)]
-    # the alternating read and write of the full row (word 0) in the second pass
-    row = [cycle for cycle, op in enumerate(ops) if op.address == 0 and sram.WORDS <= cycle < 3 * sram.WORDS]
+                               extra_saves=sram.release_saves() + sram.word_line_saves() + sram.cell_saves(cells),
+                               extra=sram.preset(cells, levels, vdd)), folder / "main", "main")
+    wrong = sram.wrong_cells(table, cells, levels, vdd, HELD_CHECK)
+    print(f"# background held by {len(cells) - len(wrong)} of {len(cells)} cells at {HELD_CHECK * 1e9:g} ns")
+    if wrong:
+        raise sram.BenchError(f"cells (word, bit) {wrong[:8]} lost their .ic background before the first access")
+    errors, checked = sram.count_errors(table, ops, vdd, real, initial=BACKGROUND)
+    access = sram.access_times(table, ops, vdd, initial=BACKGROUND)
+    swing = sram.swings(table, ops, vdd, real, initial=BACKGROUND)
+    lows = sram.read_lows(table, ops, vdd, real, initial=BACKGROUND)
+    close = sram.word_line_close(table, ops, vdd, initial=BACKGROUND)
+    release = [sram.release_ps(table, cycle, vdd) for cycle, _, _ in sram.expected_reads(ops, BACKGROUND)]
+    if [ops[cycle].kind for cycle in ROW_CYCLES] != ["w", "r", "w", "r"] or {ops[cycle].address for cycle in ROW_CYCLES} != {0}:
+        raise sram.BenchError("the energy cycles are not the alternating writes and reads of word 0")
 
     print(f"# errors over {checked} reads of the {len(real)} real cells ({args.array} array)")
     sram.report({
         "errors": errors,
         "cells": len(real),
+        "background_held": len(cells) - len(wrong),
         "access_ns": 1e9 * max(access),
         "swing_min_mv": min(swing),
         "swing_max_mv": max(swing),
-        "energy_pj": sram.energy_pj(table, row, vdd),
+        "bl_low_mv": min(lows),
+        "wl_close_ps": max(close),
+        "energy_pj": sram.energy_pj(table, ROW_CYCLES, vdd),
         "release_ps": min(release),
         "code": code,
         "no_guard": no_guard,

@@ -3,27 +3,48 @@ March C- controller through d_cosim, against a stand-in memory
 * Run from the folder that holds march_cosim.so and the stand-in's compiled Icarus file
 * (standin), since d_cosim opens both relative to the working folder. The stand-in reads
 * mixed data right from code 3 up and solid data from code 1 up, so the sweep must return 4.
-* Phases of 2.24 us (the sweep 8.64 us) at fixed times, each read out in its last 320 ns:
-*   1 solid, code 4          2 checkerboard, code 4
-*   3 solid, code 2          4 checkerboard, code 2
-*   5 solid, code 4, word 9 stuck      6 sweep
+* Phases of 2.24 us (a sweep 8.64 us) at fixed times, each read out in its last 320 ns. Phases 1
+* to 6 run the whole March, phases 7 to 12 one element or a range on the checkerboard, each from
+* what the phase before it left in the stand-in:
+*   1 solid, code 4                     2 checkerboard, code 4
+*   3 solid, code 2                     4 checkerboard, code 2
+*   5 solid, code 4, word 9 stuck       6 sweep
+*   7 element 0 alone, code 4           8 element 1 alone, code 4
+*   9 elements 2 to 5, code 4           10 element 3 alone, code 2 (starts at word 15)
+*   11 elements 4 to 5, code 4, stuck   12 elements 3 to 5, code 2
+*   13 sweep, with part high and element 2 set, which it must ignore
 
 * clock, 50 % at 2.05 ns (rising) and 7.05 ns (falling) plus k 10 ns
 vclk clk 0 pulse(0 1.2 2n 100p 100p 4.9n 10n)
 vrst rst_n 0 pwl(0 0 30n 0 30.1n 1.2)
 
 * test inputs
-vsweep sweep 0 pwl(0 0 11520n 0 11520.1n 1.2)
+vsweep sweep 0 pwl(0 0 11520n 0 11520.1n 1.2 20160n 1.2 20160.1n 0 33600n 0 33600.1n 1.2)
 vcheckerboard checkerboard 0 pwl(0 0 2560n 0 2560.1n 1.2 4800n 1.2 4800.1n 0 7040n 0 7040.1n 1.2
-+ 9280n 1.2 9280.1n 0)
++ 9280n 1.2 9280.1n 0 20160n 0 20160.1n 1.2)
 vcode2 code2 0 pwl(0 0 320n 0 320.1n 1.2 4800n 1.2 4800.1n 0 9280n 0 9280.1n 1.2 11520n 1.2
-+ 11520.1n 0)
-vcode1 code1 0 pwl(0 0 4800n 0 4800.1n 1.2 9280n 1.2 9280.1n 0)
++ 11520.1n 0 20160n 0 20160.1n 1.2 26880n 1.2 26880.1n 0 29120n 0 29120.1n 1.2 31360n 1.2
++ 31360.1n 0)
+vcode1 code1 0 pwl(0 0 4800n 0 4800.1n 1.2 9280n 1.2 9280.1n 0 26880n 0 26880.1n 1.2 29120n 1.2
++ 29120.1n 0 31360n 0 31360.1n 1.2 33600n 1.2 33600.1n 0)
 vcode0 code0 0 0
-vstuck stuck 0 pwl(0 0 9280n 0 9280.1n 1.2 11520n 1.2 11520.1n 0)
+vstuck stuck 0 pwl(0 0 9280n 0 9280.1n 1.2 11520n 1.2 11520.1n 0 29120n 0 29120.1n 1.2 31360n 1.2
++ 31360.1n 0)
 vstart start 0 pwl(0 0 340n 0 340.1n 1.2 380n 1.2 380.1n 0 2580n 0 2580.1n 1.2 2620n 1.2
 + 2620.1n 0 4820n 0 4820.1n 1.2 4860n 1.2 4860.1n 0 7060n 0 7060.1n 1.2 7100n 1.2 7100.1n 0
-+ 9300n 0 9300.1n 1.2 9340n 1.2 9340.1n 0 11540n 0 11540.1n 1.2 11580n 1.2 11580.1n 0)
++ 9300n 0 9300.1n 1.2 9340n 1.2 9340.1n 0 11540n 0 11540.1n 1.2 11580n 1.2 11580.1n 0
++ 20180n 0 20180.1n 1.2 20220n 1.2 20220.1n 0 22420n 0 22420.1n 1.2 22460n 1.2 22460.1n 0
++ 24660n 0 24660.1n 1.2 24700n 1.2 24700.1n 0 26900n 0 26900.1n 1.2 26940n 1.2 26940.1n 0
++ 29140n 0 29140.1n 1.2 29180n 1.2 29180.1n 0 31380n 0 31380.1n 1.2 31420n 1.2 31420.1n 0
++ 33620n 0 33620.1n 1.2 33660n 1.2 33660.1n 0)
+
+* part and element, set at the start of phases 7 to 13
+vpart part 0 pwl(0 0 20160n 0 20160.1n 1.2 24640n 1.2 24640.1n 0 26880n 0 26880.1n 1.2 29120n 1.2
++ 29120.1n 0 33600n 0 33600.1n 1.2)
+velement2 element2 0 pwl(0 0 29120n 0 29120.1n 1.2 31360n 1.2 31360.1n 0)
+velement1 element1 0 pwl(0 0 24640n 0 24640.1n 1.2 29120n 1.2 29120.1n 0 31360n 0 31360.1n 1.2)
+velement0 element0 0 pwl(0 0 22400n 0 22400.1n 1.2 24640n 1.2 24640.1n 0 26880n 0 26880.1n 1.2
++ 29120n 1.2 29120.1n 0 31360n 0 31360.1n 1.2 33600n 1.2 33600.1n 0)
 
 * report select, stepping 0 to 7 every 40 ns
 vview0 view0 0 pulse(0 1.2 40n 100p 100p 39.9n 80n)
@@ -31,12 +52,12 @@ vview1 view1 0 pulse(0 1.2 80n 100p 100p 79.9n 160n)
 vview2 view2 0 pulse(0 1.2 160n 100p 100p 159.9n 320n)
 
 * controller
-acontrol_in [view2 view1 view0 clk rst_n start sweep checkerboard code2 code1 code0
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [dview2 dview1 dview0 dclk drst dstart dsweep dcheckerboard dcode2 dcode1 dcode0
-+ dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc
-acontrol [dview2 dview1 dview0 dclk drst dstart dsweep dcheckerboard dcode2 dcode1 dcode0
-+ dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
+acontrol_in [part element2 element1 element0 view2 view1 view0 clk rst_n start sweep checkerboard
++ code2 code1 code0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [dpart delement2 delement1 delement0 dview2 dview1 dview0 dclk drst dstart dsweep dcheckerboard
++ dcode2 dcode1 dcode0 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc
+acontrol [dpart delement2 delement1 delement0 dview2 dview1 dview0 dclk drst dstart dsweep dcheckerboard
++ dcode2 dcode1 dcode0 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [drep3 drep2 drep1 drep0 dno_guard dfail dpass dtrim2 dtrim1 dtrim0 dce dwe da3 da2 da1 da0
 + dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] control
 acontrol_out [drep3 drep2 drep1 drep0 dno_guard dfail dpass dtrim2 dtrim1 dtrim0 dce dwe
@@ -117,7 +138,7 @@ cq0 q0 0 20f
 set num_threads=1
 option noinit
 save clk ce we a0 d0 q0 trim2 trim1 trim0 pass fail no_guard rep3 rep2 rep1 rep0
-tran 0.5n 20.16u
+tran 0.5n 42.24u
 
 * macro pins in transition, by time after the last falling edge of CLK
 let after_fall = time - 7.05n - 10n*floor((time - 7.05n)/10n)
@@ -138,15 +159,15 @@ let first_run = (t_pass - t_ce)/10n
 echo "first run: $&first_run clock periods from the first launch to pass"
 
 * results at the end of each phase, read in 10 ns windows
-compose ends values 2.56u 4.8u 7.04u 9.28u 11.52u 20.16u
-compose want_pass values 1 1 1 0 0 1
-compose want_trim values 4 4 2 2 4 4
-compose want_first values 0 0 0 0 9 0
-compose want_fails values 0 0 0 80 3 240
-compose want_cycles values 161 161 161 161 161 805
+compose ends values 2.56u 4.8u 7.04u 9.28u 11.52u 20.16u 22.4u 24.64u 26.88u 29.12u 31.36u 33.6u 42.24u
+compose want_pass values 1 1 1 0 0 1 1 1 1 0 0 0 1
+compose want_trim values 4 4 2 2 4 4 4 4 4 2 4 2 4
+compose want_first values 0 0 0 0 9 0 0 0 0 15 9 15 0
+compose want_fails values 0 0 0 80 3 240 0 0 0 16 1 48 240
+compose want_cycles values 161 161 161 161 161 805 17 33 113 33 49 81 805
 let nibble = vector(8)
 let phase = 0
-while phase < 6
+while phase < 13
   let t_end = ends[phase]
   let window = (time gt t_end - 20n) and (time lt t_end - 10n)
   let passed = vecmax(v(pass)*window) gt 0.6

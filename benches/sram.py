@@ -115,15 +115,22 @@ def saves(extra=()):
     return names
 
 
+def netlist_files(array):
+    """The netlists that a deck of the macro includes: the cells from signoff, then our array and levels."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise BenchError("SIGNOFF_NETLIST must be set (run under signoff)")
+    return [Path(netlist), *(ROOT / path for path in [ARRAYS[array], *LEVELS])]
+
+
 def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
     """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise BenchError("SIGNOFF_HEADER must be set (run under signoff)")
     names = saves(extra_saves)
     stop = edge_time(len(ops) + 1, start)
-    includes = [f'.include "{header}"', f'.include "{netlist}"',
-                *(f'.include "{ROOT / path}"' for path in [ARRAYS[array], *LEVELS])]
+    includes = [f'.include "{header}"', *(f'.include "{path}"' for path in netlist_files(array))]
     return "\n".join([
         f"* {title}",
         *includes,
@@ -238,9 +245,10 @@ def crossing(table, name, level, after, before, rising=True):
     return None
 
 
-def expected_reads(ops):
-    """For each read: (cycle, address, the stored word), from a model of the array that starts unknown."""
-    memory, reads = {}, []
+def expected_reads(ops, initial=None):
+    """For each read: (cycle, address, the stored word), from a model of the array that starts unknown, or
+    holding the words of initial (a background set with .ic)."""
+    memory, reads = dict(initial or {}), []
     for cycle, op in enumerate(ops):
         if op.kind == "w":
             memory[op.address] = op.data
@@ -251,10 +259,10 @@ def expected_reads(ops):
     return reads
 
 
-def count_errors(table, ops, vdd, real, start=IDLE):
+def count_errors(table, ops, vdd, real, start=IDLE, initial=None):
     """Wrong Q bits over the real cells, sampled at the rising edge after each read. Returns (errors, checked)."""
     errors = checked = 0
-    for cycle, address, word in expected_reads(ops):
+    for cycle, address, word in expected_reads(ops, initial):
         sample = edge_time(cycle + 1, start)
         for bit in range(BITS):
             if (address, bit) not in real:
@@ -265,10 +273,10 @@ def count_errors(table, ops, vdd, real, start=IDLE):
     return errors, checked
 
 
-def access_times(table, ops, vdd, start=IDLE):
+def access_times(table, ops, vdd, start=IDLE, initial=None):
     """CLK at 50 % to the last Q bit settled within 10 % of its final level, for each read whose Q changes."""
     found = []
-    for cycle, _, _ in expected_reads(ops):
+    for cycle, _, _ in expected_reads(ops, initial):
         edge = crossing(table, "v(clk)", vdd / 2, edge_time(cycle, start) - PERIOD / 4, edge_time(cycle, start) + PERIOD / 4)
         if edge is None:
             raise BenchError(f"CLK has no rising edge near cycle {cycle}")
@@ -303,10 +311,10 @@ def _settled(table, name, final, band, after, before):
     return last
 
 
-def read_swings(table, ops, vdd, real, start=IDLE):
+def read_swings(table, ops, vdd, real, start=IDLE, initial=None):
     """{cycle: [VDD less each real read-0 bit line at SAE's 50 % crossing, in mV]} for each read."""
     found = {}
-    for cycle, address, word in expected_reads(ops):
+    for cycle, address, word in expected_reads(ops, initial):
         fire = crossing(table, f"v({PREFIX}sae)", vdd / 2, edge_time(cycle, start), edge_time(cycle + 1, start))
         if fire is None:
             raise BenchError(f"SAE never rose in the read of cycle {cycle}")
@@ -315,9 +323,29 @@ def read_swings(table, ops, vdd, real, start=IDLE):
     return found
 
 
-def swings(table, ops, vdd, real, start=IDLE):
+def swings(table, ops, vdd, real, start=IDLE, initial=None):
     """Every real read-0 swing of the run, in mV."""
-    return [value for values in read_swings(table, ops, vdd, real, start).values() for value in values]
+    return [value for values in read_swings(table, ops, vdd, real, start, initial).values() for value in values]
+
+
+def read_lows(table, ops, vdd, real, start=IDLE, initial=None):
+    """The lowest level, in mV, that any real read-0 bit line reaches in each read, from its rising edge to the next.
+    It shows how long the word line stays open after SAE: the cell goes on discharging its line until it closes."""
+    found = []
+    for cycle, address, word in expected_reads(ops, initial):
+        begin, end = edge_time(cycle, start), edge_time(cycle + 1, start)
+        levels = []
+        for bit in range(BITS):
+            if (address, bit) not in real or word >> bit & 1:
+                continue
+            times, values = table["time"], column(table, f"v({PREFIX}bl{bit})")
+            inside = [value for time, value in zip(times, values) if begin <= time <= end]
+            if not inside:
+                raise BenchError(f"no time point of bl{bit} lies in the read of cycle {cycle}")
+            levels.append(min(inside))
+        if levels:
+            found.append(1000 * min(levels))
+    return found
 
 
 def energy_pj(table, cycles, vdd, start=IDLE):
@@ -336,6 +364,172 @@ def energy_pj(table, cycles, vdd, start=IDLE):
                 middle = (left + right) / 2
                 total += -value_at(table, "i(vdd)", middle) * (right - left)
     return 1e12 * vdd * total / len(cycles)
+
+
+def word_line_close(table, ops, vdd, start=IDLE, initial=None):
+    """For each read, SAE at 50 % rising to the read word's WL at 50 % falling, in ps."""
+    found = []
+    for cycle, address, _ in expected_reads(ops, initial):
+        begin, end = edge_time(cycle, start), edge_time(cycle + 1, start)
+        fire = crossing(table, f"v({PREFIX}sae)", vdd / 2, begin, end)
+        if fire is None:
+            raise BenchError(f"SAE never rose in the read of cycle {cycle}")
+        close = crossing(table, f"v({PREFIX}wl{address})", vdd / 2, fire, end, rising=False)
+        if close is None:
+            raise BenchError(f"WL{address} never fell after SAE in the read of cycle {cycle}")
+        found.append(1e12 * (close - fire))
+    return found
+
+
+def word_line_saves():
+    return [f"v({PREFIX}wl{word})" for word in range(WORDS)]
+
+
+# the macro instance of every deck, the subcircuits on the way down to the cells, and a cell's storage nodes
+TOP = ("xdut", "wispram")
+ARRAY = "array"
+CELL = "bitcell"
+STORAGE = ("q", "qb")
+
+
+
+def _statements(path, seen):
+    """A SPICE file's statements with continuation lines joined and comments dropped, .include followed."""
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    statements = []
+    for line in lines:
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise BenchError(f"{path}: a continuation line opens the file")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line.strip())
+    found = []
+    for statement in statements:
+        words = statement.split()
+        if words[0].lower() in (".include", ".inc"):
+            if len(words) < 2:
+                raise BenchError(f"{path}: an .include without a file")
+            found += _statements(path.parent / words[1].strip("\"'"), seen)
+        else:
+            found.append(statement)
+    return found
+
+
+def subcircuits(paths):
+    """{name: (ports, [(instance, nodes, subcircuit)])} of every .subckt in the files, in lower case. Each X line's
+    last word that is not a parameter names its subcircuit or model."""
+    found, current, seen = {}, None, set()
+    for path in paths:
+        for statement in _statements(path, seen):
+            words = [word for word in statement.lower().split() if "=" not in word]
+            if words[0] == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise BenchError(f"{path}: a .subckt line inside a subcircuit or without a name: {statement}")
+                if words[1] in found:
+                    raise BenchError(f"{path}: subcircuit {words[1]} is defined twice")
+                current = words[1]
+                found[current] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                if len(words) < 3:
+                    raise BenchError(f"{path}: instance {words[0]} in {current} has no nodes")
+                found[current][1].append((words[0], words[1:-1], words[-1]))
+    return found
+
+
+def _paths_to(netlist, parent, target):
+    """Every instance path from a subcircuit down to the instances of another."""
+    paths = []
+    for instance, _, child in netlist[parent][1]:
+        if child == target:
+            paths.append([instance])
+        elif child in netlist:
+            paths += [[instance, *below] for below in _paths_to(netlist, child, target)]
+    return paths
+
+
+def array_cells(paths, wanted):
+    """{(word, bit): instance path} of every cell in the macro, from the netlist files that a deck includes. A cell's
+    word and bit come from the word line and bit line that it connects, so the instance names are free. The array
+    must hold exactly one cell at each wanted word and bit and no other, and the cell must have its storage nodes."""
+    netlist = subcircuits(paths)
+    for name in (TOP[1], ARRAY, CELL):
+        if name not in netlist:
+            raise BenchError(f"no subcircuit {name} in {', '.join(str(path) for path in paths)}")
+    routes = _paths_to(netlist, TOP[1], ARRAY)
+    if len(routes) != 1:
+        raise BenchError(f"{TOP[1]} holds {len(routes)} instances of {ARRAY}, not one")
+    prefix = ".".join([TOP[0], *routes[0]])
+
+    ports, devices = netlist[CELL]
+    inner = {node for _, nodes, _ in devices for node in nodes}
+    missing = [node for node in STORAGE if node not in inner or node in ports]
+    if missing:
+        raise BenchError(f"subcircuit {CELL} has no inner node {', '.join(missing)}")
+    if "bl" not in ports or "wl" not in ports:
+        raise BenchError(f"subcircuit {CELL} has no port bl or wl")
+
+    cells = {}
+    for instance, nodes, child in netlist[ARRAY][1]:
+        if child != CELL:
+            continue
+        if len(nodes) != len(ports):
+            raise BenchError(f"{instance} in {ARRAY} has {len(nodes)} nodes for the {len(ports)} ports of {CELL}")
+        bit = re.fullmatch(r"bl(\d+)", nodes[ports.index("bl")])
+        word = re.fullmatch(r"wl(\d+)", nodes[ports.index("wl")])
+        if not bit or not word:
+            raise BenchError(f"{instance} in {ARRAY} is not on a numbered bit line and word line")
+        place = (int(word[1]), int(bit[1]))
+        if place in cells:
+            raise BenchError(f"{instance} and {cells[place]} are both at word {place[0]}, bit {place[1]}")
+        cells[place] = f"{prefix}.{instance}"
+    if set(cells) != set(wanted):
+        absent, extra = sorted(wanted - set(cells)), sorted(set(cells) - wanted)
+        raise BenchError(f"the array lacks cells at (word, bit) {absent[:4]} and has extra ones at {extra[:4]}"
+                              if extra else f"the array lacks {len(absent)} cells, the first at (word, bit) {absent[0]}")
+    return cells
+
+
+def preset(cells, levels, vdd):
+    """.ic lines that set every cell to its level."""
+    if set(levels) != set(cells):
+        raise BenchError("the background does not cover exactly the array's cells")
+    high, low = f"{vdd:g}", "0"
+    return [f".ic v({cells[place]}.{STORAGE[0]})={high if levels[place] else low} "
+            f"v({cells[place]}.{STORAGE[1]})={low if levels[place] else high}" for place in sorted(cells)]
+
+
+def cell_saves(cells):
+    return [f"v({cells[place]}.{node})" for place in sorted(cells) for node in STORAGE]
+
+
+def stored(table, cells, vdd, when):
+    """{(word, bit): level} that every cell holds at a time: 1 with Q over QB by more than half the supply, 0 with QB
+    over Q, None for a cell caught between."""
+    found = {}
+    for place, path in cells.items():
+        q, qb = (value_at(table, f"v({path}.{node})", when) for node in STORAGE)
+        found[place] = 1 if q - qb > vdd / 2 else 0 if qb - q > vdd / 2 else None
+    return found
+
+
+def wrong_cells(table, cells, levels, vdd, when):
+    """The cells that do not hold their level at a time, in order."""
+    held = stored(table, cells, vdd, when)
+    return sorted(place for place in cells if held[place] != levels[place])
+
 
 
 def smallest_passing(passes, codes=range(8)):

@@ -35,8 +35,8 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR5
      - The self-test and the benches launch inputs on the sampling edge, so address, data and WE can split between two operations.
      - major
-     - The self-test controller and every bench change inputs on the falling edge of CLK and sample Q on the rising edge. The measured setup and hold are not built yet.
-     - The cosim check launches on the falling edge and gives the same results with 10 ps and 1 ns bridges. The input-timing bench is not built yet.
+     - The self-test controller and every bench change inputs on the falling edge of CLK and sample Q on the rising edge. The setup and hold of CE, WE, A and D are measured pin to pin on the input flops and the timing block, and the start window of the access latch opens two gates later than first built, so that a falling CEQ has crossed half supply before it opens.
+     - The cosim check launches on the falling edge and gives the same results with 10 ps and 1 ns bridges. ``dr5_setup`` and ``dr5_hold`` (each at most 1 ns at slow and fast, setup_hold bench), whose figures are proven by a write and read on the whole macro with every edge at its limit, including idle cycles that a spurious access would corrupt.
    * - DR6
      - Power-up can wake the access latch in a read with precharge on, so the replica never trips and a word line stays open.
      - major

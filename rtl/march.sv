@@ -1,8 +1,10 @@
 // March C- self-test for the wispram macro.
 // A run walks {w0} up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) {r0} over the 16 words at one
-// trim code, with solid or row-checkerboard data. Operations launch from falling-edge registers,
-// and each read is compared on the rising edge after the one that sampled it. In sweep mode we
-// step the code up from 0 and keep the smallest code that passes both backgrounds, plus one.
+// trim code, with solid or row-checkerboard data, from element first to element last, so that a
+// tester can hold the array in standby between elements. Operations launch from falling-edge
+// registers, and each read is compared on the rising edge after the one that sampled it. In sweep
+// mode we step the code up from 0 over all six elements and keep the smallest code that passes
+// both backgrounds, plus one.
 
 module march (
   input  logic        clk,
@@ -11,6 +13,8 @@ module march (
   input  logic        sweep,
   input  logic [2:0]  code,
   input  logic        checkerboard,
+  input  logic [2:0]  first,
+  input  logic [2:0]  last,
   input  logic [15:0] q,
   output logic        ce,
   output logic        we,
@@ -48,6 +52,7 @@ module march (
   logic        sweeping;
   logic        mixed;
   logic        run_fail;
+  logic [2:0]  last_element;
   logic [2:0]  element;
   logic        second;
   logic [3:0]  address;
@@ -64,6 +69,10 @@ module march (
   logic        sweeping_next;
   logic        mixed_next;
   logic [2:0]  trim_next;
+  logic [2:0]  first_clamped;
+  logic [2:0]  last_clamped;
+  logic [2:0]  first_next;
+  logic [2:0]  last_next;
   logic        issue;
   logic        restart;
   logic        finish;
@@ -77,15 +86,27 @@ module march (
   logic        issue_read;
   logic        issue_value;
   logic        issue_last;
+  logic        issue_end;
+  logic [3:0]  start_address;
   logic [2:0]  element_next;
   logic        second_next;
   logic [3:0]  address_next;
+
+  // Elements past the last read as the last, and a last before the first runs the first alone
+  always_comb begin
+    first_clamped = (first > LAST_ELEMENT) ? LAST_ELEMENT : first;
+    last_clamped  = (last > LAST_ELEMENT) ? LAST_ELEMENT : last;
+    if (last_clamped < first_clamped)
+      last_clamped = first_clamped;
+  end
 
   always_comb begin
     state_next    = state;
     sweeping_next = sweeping;
     mixed_next    = mixed;
     trim_next     = trim;
+    first_next    = 3'd0;
+    last_next     = last_element;
     restart       = 1'b0;
     finish        = 1'b0;
     found         = 1'b0;
@@ -100,6 +121,8 @@ module march (
           sweeping_next = sweep;
           mixed_next    = sweep ? 1'b1 : checkerboard;
           trim_next     = sweep ? 3'd0 : code;
+          first_next    = sweep ? 3'd0 : first_clamped;
+          last_next     = sweep ? LAST_ELEMENT : last_clamped;
         end
       end
       DRAIN: state_next = DECIDE;
@@ -128,17 +151,19 @@ module march (
     if (finish)
       state_next = IDLE;
 
-    // Operation issued at this edge
+    // Operation issued at this edge. A sweep restarts at element 0, which first_next holds.
+    start_address = (first_next == 3'd3 || first_next == 3'd4) ? 4'd15 : 4'd0;
     issue         = restart || (state == RUN);
-    issue_element = restart ? 3'd0 : element;
+    issue_element = restart ? first_next : element;
     issue_second  = restart ? 1'b0 : second;
-    issue_address = restart ? 4'd0 : address;
+    issue_address = restart ? start_address : address;
 
     issue_pair  = (issue_element != 3'd0) && (issue_element != LAST_ELEMENT);
     issue_down  = (issue_element == 3'd3) || (issue_element == 3'd4);
     issue_read  = (issue_element == LAST_ELEMENT) || (issue_pair && !issue_second);
     issue_value = issue_pair && ((issue_element == 3'd1 || issue_element == 3'd3) == issue_second);
     issue_last  = issue_down ? (issue_address == 4'd0) : (issue_address == 4'd15);
+    issue_end   = issue_last && !(issue_pair && !issue_second);
 
     // Step to the next operation
     element_next = issue_element;
@@ -148,13 +173,13 @@ module march (
       second_next = 1'b1;
     else if (!issue_last)
       address_next = issue_down ? issue_address - 4'd1 : issue_address + 4'd1;
-    else if (issue_element != LAST_ELEMENT) begin
+    else if (issue_element != last_next) begin
       element_next = issue_element + 3'd1;
       address_next = (element_next == 3'd3 || element_next == 3'd4) ? 4'd15 : 4'd0;
     end
 
     if (issue)
-      state_next = (issue_element == LAST_ELEMENT && issue_last) ? DRAIN : RUN;
+      state_next = (issue_element == last_next && issue_end) ? DRAIN : RUN;
   end
 
   // Launch on the falling edge
@@ -165,6 +190,7 @@ module march (
       sweeping     <= 1'b0;
       mixed        <= 1'b0;
       run_fail     <= 1'b0;
+      last_element <= LAST_ELEMENT;
       element      <= 3'd0;
       second       <= 1'b0;
       address      <= 4'd0;
@@ -182,14 +208,15 @@ module march (
       fail_count   <= 12'd0;
       cycles       <= 12'd0;
     end else begin
-      start_last <= start;
-      state      <= state_next;
-      sweeping   <= sweeping_next;
-      mixed      <= mixed_next;
-      trim       <= trim_next;
-      element    <= element_next;
-      second     <= second_next;
-      address    <= address_next;
+      start_last   <= start;
+      state        <= state_next;
+      sweeping     <= sweeping_next;
+      mixed        <= mixed_next;
+      trim         <= trim_next;
+      last_element <= last_next;
+      element      <= element_next;
+      second       <= second_next;
+      address      <= address_next;
 
       ce <= issue;
       we <= issue && !issue_read;

@@ -4,12 +4,15 @@
 // one output vector. Each vector must stay within 32 bits because the Verilator shim of
 // ngspice 45 tests a bit with a 32-bit int shift, and wider ports alias their upper bits.
 // d_cosim lists a vector's nodes from the most significant bit, so the first node of in_bits
-// is view[2] and the first node of out_bits is report[3].
+// is part and the first node of out_bits is report[3].
 //
-//   in_bits   [26:24] view, [23] clk, [22] rst_n, [21] start, [20] sweep,
-//             [19] checkerboard, [18:16] code, [15:0] q
+//   in_bits   [30] part, [29:27] element, [26:24] view, [23] clk, [22] rst_n, [21] start,
+//             [20] sweep, [19] checkerboard, [18:16] code, [15:0] q
 //   out_bits  [31:28] report, [27] no_guard, [26] fail, [25] pass, [24:22] trim,
 //             [21] ce, [20] we, [19:16] a, [15:0] d
+//
+// The controller's first and last elements do not both fit, so part high runs element alone and
+// part low runs from element to the end (element 0 is the whole March). A sweep ignores both.
 //
 // A run is done when pass or fail is high. The counts do not fit beside the macro pins, so
 // view selects one nibble of the results onto report:
@@ -18,11 +21,13 @@
 //         7 {2'b00, no_code, done}
 
 module march_cosim (
-  input  logic [26:0] in_bits,
+  input  logic [30:0] in_bits,
   output logic [31:0] out_bits
 );
 
   logic [2:0]  view;
+  logic [2:0]  element;
+  logic        part;
   logic        ce, we;
   logic [3:0]  a;
   logic [15:0] d;
@@ -33,7 +38,9 @@ module march_cosim (
   logic [31:0] results;
   logic [3:0]  report;
 
-  assign view = in_bits[26:24];
+  assign part    = in_bits[30];
+  assign element = in_bits[29:27];
+  assign view    = in_bits[26:24];
 
   march controller (
     .clk          (in_bits[23]),
@@ -42,6 +49,8 @@ module march_cosim (
     .sweep        (in_bits[20]),
     .checkerboard (in_bits[19]),
     .code         (in_bits[18:16]),
+    .first        (element),
+    .last         (part ? element : 3'd5),
     .q            (in_bits[15:0]),
     .ce           (ce),
     .we           (we),

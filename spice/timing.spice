@@ -8,8 +8,9 @@ xck1 ck0 CLKI VDD VSS inv16
 xck2 CLKI CLKB VDD VSS inv16
 
 * start window
-* The window opens four gates after CLKI, later than the flops' clock-to-Q, so that
-* an old CEQ of 1 can never start a cycle whose CE was sampled low.
+* The window opens six gates after CLKI, later than the flops' clock-to-Q, so that
+* an old CEQ of 1 can never start a cycle whose CE was sampled low. At four gates
+* a falling CEQ still stood above half supply 20 ps into the window at slow.
 xsw1 CLKI sw1 VDD VSS inv
 xsw2 sw1 sw2 VDD VSS inv
 xsw3 sw2 sw3 VDD VSS inv
@@ -19,7 +20,9 @@ xsw6 sw5 sw6 VDD VSS inv
 xsw7 sw6 sw7 VDD VSS inv
 xsw8 sw7 sw8 VDD VSS inv
 xsw9 sw8 sw9 VDD VSS inv
-xset sw4 sw9 CEQ setb VDD VSS nand3
+xsw10 sw9 sw10 VDD VSS inv
+xsw11 sw10 sw11 VDD VSS inv
+xset sw6 sw11 CEQ setb VDD VSS nand3
 
 * access latch, buffered for its fanout
 xact1 setb actb act VDD VSS nand2

@@ -55,6 +55,35 @@ class ReadCycle(unittest.TestCase):
         self.assertAlmostEqual(min(found), self.expect["swing_min_mv"], delta=0.5)
         self.assertAlmostEqual(max(found), self.expect["swing_max_mv"], delta=0.5)
 
+    def test_read_low(self):
+        # the lowest read-0 line of the read is bl4 to bl14 at 0.9 V; read-1 lines never count
+        self.assertEqual([round(level, 3) for level in sram.read_lows(self.table, self.ops, self.vdd, sram.REAL_CELLS["bench"])], [900.0])
+        dipped = dict(self.table, **{"v(xdut.xcore.bl1)": [0.3] * len(self.table["time"])})
+        self.assertAlmostEqual(sram.read_lows(dipped, self.ops, self.vdd, sram.REAL_CELLS["bench"])[0], 900.0, delta=0.5)
+
+    def test_read_low_picks_the_lowest_line(self):
+        for bit, level in ((0, 0.45), (14, 0.6)):
+            with self.subTest(bit=bit):
+                lower = dict(self.table, **{f"v(xdut.xcore.bl{bit})": [min(v, level) for v in self.table[f"v(xdut.xcore.bl{bit})"]]})
+                self.assertAlmostEqual(sram.read_lows(lower, self.ops, self.vdd, sram.REAL_CELLS["bench"])[0], 1000 * level, delta=0.5)
+
+    def test_word_line_close(self):
+        # SAE rises through 0.6 V at 136.0 ns; WL0 falls through 0.6 V at 136.7 ns
+        times = sorted(set(self.table["time"]) | {136.65e-9, 136.75e-9})
+        table = {"time": times}
+        table["v(xdut.xcore.sae)"] = [sram.value_at(self.table, "v(xdut.xcore.sae)", t) for t in times]
+        table["v(xdut.xcore.wl0)"] = [1.2 if t <= 136.65e-9 else 0.0 if t >= 136.75e-9 else 1.2 - 12 * (t - 136.65e-9) / 1e-9 for t in times]
+        self.assertAlmostEqual(sram.word_line_close(table, self.ops, self.vdd)[0], 700, delta=1)
+        # a word line that rises in place of falling is never a close
+        table["v(xdut.xcore.wl0)"] = [1.2 - v for v in table["v(xdut.xcore.wl0)"]]
+        with self.assertRaises(BenchError):
+            sram.word_line_close(table, self.ops, self.vdd)
+
+    def test_background_sets_the_first_read(self):
+        # with word 0 preset to 0xAAAA, a read before any write expects it
+        errors, checked = sram.count_errors(self.table, [Op("i"), Op("r", 0)], self.vdd, sram.REAL_CELLS["bench"], initial={0: 0xAAAA})
+        self.assertEqual((errors, checked), (1, 16))
+
     def test_energy(self):
         self.assertAlmostEqual(sram.energy_pj(self.table, [1], self.vdd), self.expect["energy_pj_cycle1"], delta=0.05)
 
@@ -162,6 +191,7 @@ class NgspiceLog(unittest.TestCase):
     def test_ic_on_missing_node_fails(self):
         problems = sram.log_problems((HERE / "cases" / "ngspice_ic_missing.log").read_text())
         self.assertEqual(problems, ["Warning : IC on non-existent node - xdut.xcore.xarr.xr0c0.q, ignored"])
+
 
 
 if __name__ == "__main__":

@@ -109,6 +109,10 @@ The macro has no feedback amplifier and no self-biased block, so no stability or
 
 The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest code that reads a checkerboard and its inverse on the full row at both, and adds one code of guard, saturating at 7 with a no-guard flag. A procedure that finds no code fails its bench. The benches run it by bisection, one ngspice run per code.
 
+## Layout rules
+
+Nothing is drawn yet. The array and the replica column will be drawn under the kit's ordinary logic rules, and the kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
+
 ## Benches
 
 | Bench | What it runs | Rows |

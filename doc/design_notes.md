@@ -85,3 +85,9 @@ In the CI run at commit 5e5a6d3 (2026-12-25) the march bench had not finished af
 ## The power-up bench stopped on a singular matrix under KLU
 
 In the CI run at commit 1ae09ea, the first with KLU, the power-up bench at slow stopped: the operating point that its .ic lines force while the supply is still at 0 V was singular to KLU (the noise node of a word-line driver's NMOS), and the bench treats any singular-matrix warning as a failure. Under the default sparse solver, as in the CI run before, it was not. The power-up decks now take the sparse solver back; the bench then met its three rows at slow and fast (`signoff sim`, 2026-12-25), 16.6 minutes at slow.
+
+## Word line open long after SAE
+
+The slow checkerboard's waveforms showed the selected word line above half supply well after SAE, with each read-0 bit line falling to about 50 mV where sensing needed about 300 mV. The checkerboard now prints both: at slow the word line crosses half supply 530 ps after SAE (wl_close_ps) and the lowest read-0 line reaches 25 mV (bl_low_mv), against 274 to 299 mV of swing at SAE (`signoff sim` of the checkerboard at slow, 2026-12-25). Reads are correct, so this costs energy, not function. SAE ends the word line through WLEN, the decoder's NAND3 and the word-line driver, so four gates and the line itself lie between SAE and the close, and precharge restarts at least 570 ps after the close, so the two never overlap.
+
+We keep it. Restoring the deeper lines costs about 0.1 pJ a read, against 1.94 pJ per access at slow and 2.48 pJ at typical, well inside the 4 pJ limit. The read-0 cell is disturbed most while its line is still high, so the deeper discharge adds no read stress. Ending the word line sooner means taking its end from the replica trip ahead of the SAE driver, which saves only two of the four gates, or closing it before SAE, which stops the line's fall while the integrating amplifier is still resolving (about 520 ps at slow). That slows the slowest real amplifier against the dummy that restarts precharge and eats into the release margin of DR1 (679 ps at slow), and a close that races SAE at the fast corner would cut the swing that the trim procedure set.

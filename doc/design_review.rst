@@ -50,7 +50,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR8
      - The benches overrun CI's time and the default run limit.
      - major
-     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure tries code 0 first, then bisects. Every bench runs ngspice's KLU solver, CI gives signoff half the cores so that the march, the longest run, keeps the speed of a core of its own, and the march's step ceiling is 1 ns.
+     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure tries code 0 first, then bisects. Every bench runs ngspice's KLU solver (the power-up decks excepted), the self-test runs in parts (DR15) at a 1 ns step ceiling, and the checkerboard's sequence is cut to 51 cycles.
      - The simulation budget in the README, with the CPU time of each bench in one full sign-off run.
    * - DR9
      - With one full row and one full column as transistors, the other words read 1 whatever was written.
@@ -62,6 +62,46 @@ The plan of wispram was reviewed before design by readers who had only the requi
      - minor
      - The procedure's guard saturates at 7 with a no-guard flag, and a procedure that finds no code fails its bench. The self-test compares with !==. Its Icarus bench is not built yet.
      - Unit tests of the procedure (tests/test_measure.py). The bist bench around the model is not built yet.
+
+Review of the drawn core and the simulation budget
+--------------------------------------------------
+
+The plan's layout and simulation budget were read again after the first whole circuit had landed. The array and the replica column are not drawn yet, so the findings on the extracted array (DR11, DR13 and DR14) have no fix built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR11
+     - A reduced array built from the extraction leaves the removed cells' Q and QB held only by capacitors, so the operating point fails, and the load devices keep the schematic's junctions.
+     - serious
+     - Not built yet: the array is not drawn.
+     - Not built yet.
+   * - DR12
+     - An .ic on a name that the flat extraction renamed is ignored with a warning, so a bench starts from whatever the ramp leaves.
+     - major
+     - The log screen fails a run on "IC on non-existent node". The march and checkerboard benches read every cell's .ic and probe name from the netlists that the run includes, placing each cell by its word line and bit line, and fail on a missing or doubled cell. Both check every cell's level after the ramp, before the first access, and fail when one lost its background.
+     - The log screen's test case in tests/cases; the tests of the cell names in tests/test_march.py; ``march_held_start`` (every cell of the six parts held its background) and the checkerboard's ``background_held``.
+   * - DR13
+     - A pitch of 3.06 um along the word line breaks the poly end-cap and gate spacing rules between neighbouring cells.
+     - minor
+     - Not built yet: the array is not drawn.
+     - Not built yet.
+   * - DR14
+     - The sample capacitor and the trip bench stay matched to the estimated bit line, while the Metal1 strap adds about 5 fF.
+     - major
+     - Not built yet: the array is not drawn.
+     - Not built yet.
+   * - DR15
+     - The budget for the drawn core did not add up, a three-part self-test leaves one part of 64 operations, and parts hidden inside one bench are not counted by signoff's -j.
+     - serious
+     - The self-test controller takes a first and a last element, and the march bench runs one part per March element (16 or 32 operations), each its own ngspice process from an .ic background to a check of every cell. CI runs half the cores' worth of parts at once and sets signoff's -j so that the parts and the other benches together never exceed the cores. The checkerboard's sequence is 51 cycles in place of 64.
+     - The CPU time of every bench and the wall time of the CI run in the README's simulation budget; ``march_parts`` (all six parts ran to their end).
 
 Second reading of the plan
 --------------------------

@@ -81,6 +81,8 @@ The tests (the bench measurements against known answers, and the self-test contr
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md.
+
 Other tools used as installed on the machine: xschem (netlists), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check), Python 3 with its standard library only.
 
 ## Ports
@@ -117,9 +119,9 @@ Nothing is drawn yet. The array and the replica column will be drawn under the k
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| checkerboard | trim procedure, then a checkerboard to all words, each word read and its inverse written, all words read | function_typ, function, access, swing_low, swing_high, energy, dr1_release, dr3_vref_error, dr4_swing_at_code |
+| checkerboard | trim procedure, then, from the inverse checkerboard set with .ic: word 0 read, written with the checkerboard, read, written with the inverse and read; every other word read, written with the checkerboard and read; word 0 read again (51 cycles) | function_typ, function, access, swing_low, swing_high, energy, dr1_release, dr3_vref_error, dr4_swing_at_code |
 | sense | per mismatch sample, its own trim procedure, then a checkerboard and its inverse on word 0 | function_mismatch |
-| march | trim procedure, then the self-test's March C- with the row-checkerboard background on the whole array, through d_cosim | march_typ |
+| march | trim procedure, then the self-test's March C- with the row-checkerboard background on the whole array through d_cosim, one element a part, the parts side by side, each from the background that the elements before it leave (set with .ic) to a check of every cell's level at its end | march_typ, march_parts, march_held_start |
 | write_margin | the bitcell alone, DC, both sides | write_margin |
 | retention | whole array and periphery in standby, current by block from separate supplies | retention, retention_stretch, retention_array, retention_replica, retention_periphery, retention_reference |
 | codes | read-0 swing at all eight codes | dr4_code0, dr4_step, dr4_monotonic, dr1_release_code0 |
@@ -127,8 +129,9 @@ Nothing is drawn yet. The array and the replica column will be drawn under the k
 | vref_settle | reference after a supply ramp and after REFEN | dr3_settle_ramp, dr3_settle_refen |
 | trim_start | trim procedure started 100 ns and 300 ns after the ramp | dr3_same_code |
 | powerup | wake in each state of the access latch and the WE flop | dr6_idle, dr6_errors, dr6_states_set |
+| setup_hold | edges of CE, WE, A and D moved against CLK on the input flops and timing block, searched in three rounds, then a write and read on the whole macro with every edge at its limit | dr5_setup, dr5_hold |
 
-While the array is schematic, the benches hold one full row (word 0) and one full column (bit 0) as transistors and the other cells as lumped loads, so errors and swing are counted over those 31 cells, energy over the alternating read and write of word 0, and access over reads whose Q changes. The retention and march benches hold all 256 cells.
+While the array is schematic, the benches hold one full row (word 0) and one full column (bit 0) as transistors and the other cells as lumped loads, so errors and swing are counted over those 31 cells, energy over the alternating writes and reads of word 0, and access over reads whose Q changes. The retention and march benches hold all 256 cells. Every .ic and probe name inside the array is read from the netlist that the run simulates, each cell placed by the word line and bit line it is wired to, and a run whose log shows an .ic on a missing node fails. The benches that set a background print how many cells held it just after the ramp, and fail when one did not.
 
 ## Simulation budget
 

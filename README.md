@@ -27,47 +27,51 @@ Every block is transistors on the kit's devices. Nothing is drawn yet, so every 
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. The figures are those of the CI run on a clean clone of commit 1ae09ea on 2026-12-25 (`.ci/run`, signoff 1.6c, 8 cores), except the three power-up rows, which that run did not measure at slow (see below). Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample.
+Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| march_typ: March C- fails, whole array | at most 0 | 0 (161 cycles) | - | - | - | - | met |
+| march_typ: March C- fails, whole array | at most 0 | 0 (166 cycles in six parts) | - | - | - | - | met |
 | function_typ: checkerboard errors | at most 0 | 0 | - | - | - | - | met |
 | function: checkerboard errors (over 31 real cells) | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.567) | 2.501 | (1.147) | (2.000) | (2.011) | met, stretch met |
-| swing_low: smallest read-0 swing, mV | at least 150 | 244.0 | 274.0 | 282.6 | 286.5 | 219.0 | met |
-| swing_high: largest read-0 swing, mV | at most 450 | 275.3 | 298.5 | 321.6 | 308.3 | 249.6 | met |
-| energy per access, pJ | at most 4 | 2.383 | (1.862) | (3.099) | (1.910) | (1.937) | met |
+| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.627) | 2.601 | (1.190) | (2.079) | (2.088) | met, stretch met |
+| swing_low: smallest read-0 swing, mV | at least 150 | 244.6 | 274.4 | 282.5 | 286.3 | 220.3 | met |
+| swing_high: largest read-0 swing, mV | at most 450 | 273.2 | 297.8 | 315.8 | 309.0 | 246.0 | met |
+| energy per access, pJ | at most 4 | 2.492 | (1.950) | (3.232) | (1.998) | (2.024) | met |
 | function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | met |
 | write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 167.6 | - | - | - | met |
-| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.458 | - | - | met, stretch missed |
+| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.465 | - | - | met, stretch missed |
 | model_agreement, bist_bench, bist_reset, flow rows | | | | | | | not built yet (pending) |
 
-Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row.
+Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The same bench prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (41, 26, 72, 38 and 35 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (325, 530, 235, 426 and 406 ps). The design notes explain why the word line is left open that long.
 
-The design review's rows, from the same run:
+The design review's rows and our own, from the same run:
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| dr1_release, ps | at least 50 | 518 | 681 | 386 | 559 | 661 | met |
-| dr1_release_code0, ps | at least 50 | 522 | 704 | 387 | 575 | 667 | met |
+| march_parts, parts run to their end | at least 6 | 6 | - | - | - | - | met |
+| march_held_start, cells holding the background | at least 1536 | 1536 | - | - | - | - | met |
+| dr1_release, ps | at least 50 | 514 | 678 | 384 | 556 | 656 | met |
+| dr1_release_code0, ps | at least 50 | 522 | 706 | 387 | 575 | 667 | met |
 | dr2_trip, mV | -10 to 10 | - | -7.71 | -7.57 | - | - | met |
 | dr2_read1 | at least 1 | - | - | 1 | - | - | met |
-| dr3_vref_error, mV | at most 2 | 0.111 | 0.304 | 0.024 | 0.102 | 0.124 | met |
+| dr3_vref_error, mV | at most 2 | 0.110 | 0.303 | 0.028 | 0.102 | 0.120 | met |
 | dr3_settle_ramp, ns | at most 100 | - | 0 | - | - | - | met |
 | dr3_settle_refen, ns | at most 100 | - | 17.9 | - | - | - | met |
 | dr3_same_code, codes | at most 0 | - | 0 | - | - | - | met |
-| dr4_code0, mV | at least 170 | - | 259.3 | - | 271.7 | - | met |
-| dr4_step, mV | at most 50 | 39.8 | 38.6 | 40.1 | 34.5 | 38.2 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 29.5 | 27.7 | 29.8 | 25.9 | 24.6 | met |
-| dr4_swing_at_code, mV | at most 400 | 275.3 | 298.5 | 321.6 | 308.3 | 249.6 | met |
-| dr6_idle, dr6_errors, dr6_states_set | at most 0 | - | 0, 0, 0 | 0, 0, 0 | - | - | met (see below) |
+| dr4_code0, mV | at least 170 | - | 256.8 | - | 272.8 | - | met |
+| dr4_step, mV | at most 50 | 40.7 | 37.9 | 42.4 | 35.0 | 36.8 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 28.4 | 28.7 | 28.1 | 25.7 | 25.4 | met |
+| dr4_swing_at_code, mV | at most 400 | 273.2 | 297.8 | 315.8 | 309.0 | 246.0 | met |
+| dr5_setup, ns | at most 1 | - | -0.034 | -0.015 | - | - | met |
+| dr5_hold, ns | at most 1 | - | 0.133 | 0.073 | - | - | met |
+| dr6_idle, dr6_errors, dr6_states_set | at most 0 | - | 0, 0, 0 | 0, 0, 0 | - | - | met |
 | retention_array, uA | at most 2 | - | - | 0.479 | - | - | met |
 | retention_replica, uA | at most 0.2 | - | - | 0.030 | - | - | met |
-| retention_periphery, uA | at most 1.5 | - | - | 1.936 | - | - | missed (pending) |
+| retention_periphery, uA | at most 1.5 | - | - | 1.943 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.013 | - | - | met |
 
-The power-up bench failed at slow in that run: with the KLU solver, which every bench has used since commit 1ae09ea, the operating point that its .ic lines force at 0 V supply was singular, and the bench stops on any singular-matrix warning. The bench now takes ngspice's default sparse solver back. The power-up figures above come from that bench at commit ba7ea30, run alone at slow and at fast with `signoff sim` on 2026-12-25: every state woke as set, precharge on and every line low one period after power-up, and the word written and read back without error. No full CI run has been made at that commit yet.
+The planted fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
 
@@ -99,7 +103,9 @@ Other tools used as installed on the machine: xschem (netlists), ngspice 45 with
 | REFEN | input | Reference enable, static. Low is standby. CE must be low while REFEN is low and for 100 ns after it rises: a read in that time gives no valid data and a write may be lost. |
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for array and periphery. |
 
-Inputs change on the falling edge of CLK. The first access after power-up, or after REFEN rises, must come at least 100 ns after VDD and REFEN are both up, since VREF settles within 100 ns of either.
+Inputs change on the falling edge of CLK, which leaves about 5 ns of setup and of hold. The macro itself needs far less. Measured pin to pin at CLK and input 50 %, through the bench's 2 kOhm and 100 ps edges, every input (CE, WE, A and D) captures correctly with a setup down to -0.034 ns at slow and -0.015 ns at fast (the input may change that long after the edge) and a hold of 0.133 ns at slow and 0.073 ns at fast. Each limit was measured with the other side of the window held, and the two are not meant to be used together: an input that arrives at its setup limit leaves the flop's master half charged and must then stay longer than the hold limit.
+
+The first access after power-up, or after REFEN rises, must come at least 100 ns after VDD and REFEN are both up, since VREF settles within 100 ns of either.
 
 ## How it works
 
@@ -137,22 +143,21 @@ While the array is schematic, the benches hold one full row (word 0) and one ful
 
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
-CPU time of each bench in the CI run of commit 1ae09ea (summed from ngspice's own elapsed times and each run's folder; every ngspice run is single-threaded):
+CPU time of each bench in the CI run of commit 13c05ee (ngspice's own elapsed time of every run, summed over each run's folder; the two sense_trip runs print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
 
-| Bench | Runs | Core-minutes | Longest run, minutes |
-|---|---|---|---|
-| march (trim at two temperatures, then March C- on the whole array) | 1 | 88.8 | 88.8 |
-| checkerboard, five corners | 5 | 143.9 | 30.5 |
-| sense, ten samples | 10 | 71.0 | 7.4 |
-| codes, five corners | 5 | 18.9 | 4.0 |
-| powerup, two corners | 2 | 7.7 (stopped at slow, see the results; alone at slow with the sparse solver it took 16.6) | 5.5 |
-| trim_start | 1 | 9.2 | 9.2 |
-| sense_trip, retention, vref_settle, write_margin (40 samples) | 44 | 4.0 | 1.5 |
-| all benches | | about 344 | |
+| Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
+|---|---|---|---|---|
+| march (trim at two temperatures, then six parts) | 8 | 84.6 | 16.0 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 98.9 | 17.3 | 90 |
+| sense, ten samples, with trim runs | 30 | 58.1 | 2.3 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 60 | 47.9 | 4.5 | 50 |
+| setup_hold, slow and fast | 8 | 13.5 | 2.7 | 20 |
+| model bench, drawn core's rows, logic flow | | not built yet | | 45 |
+| all benches | 121 | about 303 | 17.3 | 375 (cap 380) |
 
-The sign-off took 89 minutes of wall time (5,327 s) with `-j 4` on 8 cores, and the whole of CI about 90 minutes. The march sets that time: it starts first and its one ngspice run takes about 84 minutes, at about 31 s per cycle over 163 cycles (the run uses ngspice's default tolerance and a 1 ns step ceiling, against the figures' 1e-4). CI gives signoff half of the cores (at least 2), so that the march keeps the speed of a core of its own while the other benches share the rest; in that run the other benches ended a minute before it. The power-up bench at slow, which stopped early in that run, adds about 14 core-minutes to the other cores, about 358 in all.
+The sign-off took 58.7 minutes of wall time (3,520 s) and the whole of CI 59 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 17.3 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 28.5 minutes: its trim (4 minutes), then four 32-operation parts side by side (16 minutes), then the two 16-operation parts (8.5 minutes). The other benches shared the other four slots, and the power-up bench at slow, whose four states run one after another for 17.4 minutes, started late and ended last. The checkerboard's slow main run is the longest single process.
 
-A 2-core machine does not fit CI's 120 minutes: about 358 core-minutes on two cores is near three hours. Only the 8-core machine has been run.
+A 2-core machine cannot fit CI's 120 minutes: about 303 core-minutes on two cores is two and a half hours before the model, the drawn core and the logic flow are added. Only the 8-core machine has been run.
 
 ## Repository
 

@@ -91,3 +91,7 @@ In the CI run at commit 1ae09ea, the first with KLU, the power-up bench at slow 
 The slow checkerboard's waveforms showed the selected word line above half supply well after SAE, with each read-0 bit line falling to about 50 mV where sensing needed about 300 mV. The checkerboard now prints both: at slow the word line crosses half supply 530 ps after SAE (wl_close_ps) and the lowest read-0 line reaches 25 mV (bl_low_mv), against 274 to 299 mV of swing at SAE (`signoff sim` of the checkerboard at slow, 2026-12-25). Reads are correct, so this costs energy, not function. SAE ends the word line through WLEN, the decoder's NAND3 and the word-line driver, so four gates and the line itself lie between SAE and the close, and precharge restarts at least 570 ps after the close, so the two never overlap.
 
 We keep it. Restoring the deeper lines costs about 0.1 pJ a read, against 1.94 pJ per access at slow and 2.48 pJ at typical, well inside the 4 pJ limit. The read-0 cell is disturbed most while its line is still high, so the deeper discharge adds no read stress. Ending the word line sooner means taking its end from the replica trip ahead of the SAE driver, which saves only two of the four gates, or closing it before SAE, which stops the line's fall while the integrating amplifier is still resolving (about 520 ps at slow). That slows the slowest real amplifier against the dummy that restarts precharge and eats into the release margin of DR1 (679 ps at slow), and a close that races SAE at the fast corner would cut the swing that the trim procedure set.
+
+## Start window opened before a falling CEQ had settled
+
+The setup and hold bench's search deck showed that at slow the access latch's start window (the NAND3 of two taps of an inverter chain and CEQ) opened four gates after CLKI, 0.38 ns after CLK, while a CEQ falling from an access into an idle cycle crossed half supply only at 0.40 ns. The latch rose by 5 mV at most, so no spurious access ran, but a window that opens before its enable has settled has no margin at all, and a spurious access in an idle cycle with WE high would write D into the array. The window now opens six gates after CLKI and closes at eleven, which adds about 80 ps to every access at slow (2.08 ns in place of 2.00 ns at sf, `signoff sim` of the checkerboard, 2026-12-25). The setup and hold bench's whole-macro proof holds idle cycles with WE high and the inverse data on the pins, so a spurious access there fails it at slow and fast.

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check sim timing crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout sim timing crossings test signoff clean
 
 all: netlist array cosim
 
@@ -42,6 +42,11 @@ cosim-check: cosim
 	iverilog -g2012 -o build/cosim/standin benches/cosim_standin.v
 	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
+
+# the drawn cells, into build/layout; not yet placed into an array or used by a bench
+layout:
+	@mkdir -p build/layout
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

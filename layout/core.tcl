@@ -1,0 +1,208 @@
+# Bitcell and tied replica cell of the wispram array, painted from boxes
+
+# Origin at the cell's lower left corner, units in um. The cell is mirrored in Y
+# about y = 0 (VSS rail, substrate tie) and y = height (VDD rail, well tie), and
+# abutted in X. Gates run along Y, so no poly end cap faces the next column.
+
+# kit rules used (ordinary logic rules)
+set actSpace   0.21  ;# Act.b
+set actOver    0.07  ;# Cnt.c, diffusion around a contact
+set cont       0.16  ;# Cnt.a
+set contPoly   0.11  ;# Cnt.f, diffusion contact to gate
+set contJog    0.14  ;# contact to gate where the diffusion widens, Gat.d 0.07 past the gate
+set gateCap    0.18  ;# Gat.c
+set polyDiff   0.07  ;# Gat.d
+set wellOver   0.31  ;# NW.c, NW.d
+set tapWell    0.24  ;# NW.e
+set m1Space    0.18  ;# M1.b
+set via        0.20  ;# V1.a and V2.a as Magic draws them
+set rail       0.24
+
+# devices, as in the schematic
+set lShort 0.13
+set wAccess 0.20
+set wDown 0.40
+set wUp 0.15
+set lUp 0.35
+
+# columns, left half; the right half is the mirror about the centre
+set blLeft   [expr {$actSpace / 2}]
+set axlX     0.54
+set qContX   [expr {$axlX + $lShort / 2 + $contJog}]
+set pdlX     [expr {$qContX + $cont + $contPoly + $lShort / 2}]
+set pulLeft  [expr {$pdlX - $lUp / 2}]
+set vddContX [expr {$pulLeft + $lUp + $contJog}]
+set centre   [expr {$vddContX + $cont / 2}]
+set width    [expr {2 * $centre}]
+
+# rows
+set strapBottom [expr {$rail / 2 + $m1Space}]
+set strapTop    [expr {$strapBottom + $via + 0.01}]
+set blContY     [expr {$strapBottom + 0.025}]
+set qContY      [expr {$strapTop + $m1Space}]
+set stripTop    [expr {$qContY + $cont + $actOver}]
+set downBottom  [expr {$stripTop - $wDown}]
+set accessBottom [expr {$stripTop - $wAccess}]
+set qTrackY     [expr {$stripTop + 0.15}]
+set qbTrackY    [expr {$qTrackY + $cont + $m1Space}]
+set pBottom     [expr {$qbTrackY + $cont + 0.14}]
+set pTop        [expr {$pBottom + 2 * $actOver + $cont}]
+set pGate       [expr {$pBottom + ($pTop - $pBottom - $wUp) / 2}]
+set polyTop     [expr {$pGate + $wUp + $gateCap}]
+set height      [expr {$pTop + $actSpace + 0.05 + $cont / 2 + $actOver}]
+set wellBottom  [expr {$pBottom - $wellOver}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a box and its mirror about the cell's centre line
+proc pair {layer x1 y1 x2 y2} {
+    global width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+}
+
+proc contact {layer x y} {
+    global cont
+    rect $layer $x $y [expr {$x + $cont}] [expr {$y + $cont}]
+}
+
+proc draw_cell {name tied} {
+    foreach var [info globals] { global $var }
+    load $name
+    select top cell
+    erase
+
+    set half [expr {$cont / 2}]
+    set tapY [expr {-$half - $actOver}]
+
+    # rails, Metal1
+    rect metal1 0 [expr {-$rail / 2}] $width [expr {$rail / 2}]
+    rect metal1 0 [expr {$height - $rail / 2}] $width [expr {$height + $rail / 2}]
+
+    # substrate tie on the VSS edge, shared with the row below
+    # It is sized so that the lone cell meets pSD.k (0.25 um2) and stays 0.3 um from the pull-down gates (pSD.j).
+    rect psd 0.62 -0.185 1.225 0.185
+    contact psc 0.84 -$half
+
+    # well tie on the VDD edge; NW.e asks 0.24 um of well round it
+    rect nsd [expr {$centre - 0.205}] [expr {$height + $tapY}] [expr {$centre + 0.205}] [expr {$height - $tapY}]
+    contact nsc [expr {$centre - $half}] [expr {$height - $half}]
+    rect nwell 0 $wellBottom $width [expr {$height - $tapY + $tapWell}]
+
+    # access and pull-down strip, ndiff
+    set blInner [expr {$axlX - $lShort / 2}]
+    pair ndiff $blLeft $accessBottom [expr {$pdlX + $lShort / 2}] $stripTop
+    pair ndiff $blLeft [expr {$blContY - $actOver}] [expr {$blInner - $polyDiff}] $accessBottom
+    set qLeft [expr {$axlX + $lShort / 2}]
+    pair ndiff [expr {$qLeft + $polyDiff}] $downBottom [expr {$pdlX - $lShort / 2}] $accessBottom
+    rect ndiff [expr {$pdlX - $lShort / 2}] $downBottom [expr {$width - $pdlX + $lShort / 2}] $stripTop
+
+    # source tab down to the VSS edge, under the bit-line strap, kept Gat.d clear of the right gate
+    set tabRight [expr {$width - $pdlX - $lShort / 2 - $polyDiff}]
+    rect ndiff [expr {$tabRight - 0.30}] $tapY $tabRight $downBottom
+    contact ndc [expr {$tabRight - 0.23}] -$half
+
+    # gates, poly; end caps Gat.c 0.18, pads 0.07 round each contact
+    pair poly [expr {$axlX - $lShort / 2}] [expr {$accessBottom - $gateCap}] [expr {$axlX + $lShort / 2}] [expr {$qTrackY + $cont + 0.07}]
+    pair poly [expr {$pdlX - $lShort / 2}] [expr {$downBottom - $gateCap}] [expr {$pdlX + $lShort / 2}] [expr {$qbTrackY + 0.1}]
+    pair poly $pulLeft [expr {$qbTrackY + 0.1}] [expr {$pulLeft + $lUp}] $polyTop
+
+    # pull-up strip, pdiff, necked to w = 0.15 beside each gate
+    pair pdiff [expr {$qContX - 0.14 - $actOver}] $pBottom [expr {$pulLeft - $polyDiff}] $pTop
+    rect pdiff [expr {$pulLeft - $polyDiff}] $pGate [expr {$width - $pulLeft + $polyDiff}] [expr {$pGate + $wUp}]
+    rect pdiff [expr {$vddContX - $actOver}] $pBottom [expr {$vddContX + $cont + $actOver}] $pTop
+
+    # contacts on diffusion
+    set pContY [expr {$pBottom + $actOver}]
+    pair ndc [expr {$blLeft + $actOver}] $blContY [expr {$blLeft + $actOver + $cont}] [expr {$blContY + $cont}]
+    pair ndc $qContX $qContY [expr {$qContX + $cont}] [expr {$qContY + $cont}]
+    pair pdc [expr {$qContX - 0.14}] $pContY [expr {$qContX - 0.14 + $cont}] [expr {$pContY + $cont}]
+    contact pdc $vddContX $pContY
+
+    # bit-line strap, Metal1, joining both access devices
+    rect metal1 [expr {$blLeft + 0.02}] $strapBottom [expr {$width - $blLeft - 0.02}] $strapTop
+    rect via1 [expr {$centre - $via / 2}] [expr {$strapBottom + 0.005}] [expr {$centre + $via / 2}] [expr {$strapTop - 0.005}]
+    rect metal2 [expr {$centre - $via / 2}] 0 [expr {$centre + $via / 2}] $height
+
+    # storage nodes, Metal1, crossing on two tracks
+    pair metal1 $qContX $qContY [expr {$qContX + $cont}] [expr {$pContY + $cont}]
+    pair metal1 [expr {$qContX - 0.05}] $qContY [expr {$qContX + $cont + 0.05}] [expr {$qContY + $cont}]
+    pair metal1 [expr {$qContX - 0.19}] $pContY [expr {$qContX + $cont}] [expr {$pContY + $cont}]
+    set padX [expr {$width - $pdlX - $lShort / 2 - 0.15}]
+    rect poly [expr {$padX - 0.07}] [expr {$qTrackY - 0.07}] [expr {$padX + $cont + 0.07}] [expr {$qTrackY + $cont + 0.07}]
+    contact pc $padX $qTrackY
+    rect metal1 $qContX $qTrackY [expr {$padX + $cont + 0.05}] [expr {$qTrackY + $cont}]
+    set padX [expr {$pdlX + $lShort / 2 - 0.01}]
+    rect poly [expr {$padX - 0.07}] [expr {$qbTrackY - 0.07}] [expr {$padX + $cont + 0.07}] [expr {$qbTrackY + $cont + 0.07}]
+    contact pc $padX $qbTrackY
+    rect metal1 [expr {$padX - 0.05}] $qbTrackY [expr {$width - $qContX}] [expr {$qbTrackY + $cont}]
+
+    # VDD to the pull-ups
+    rect metal1 $vddContX $pContY [expr {$vddContX + $cont}] $height
+    rect metal1 [expr {$vddContX - 0.05}] $pContY [expr {$vddContX + $cont + 0.05}] [expr {$pContY + $cont}]
+
+    # word lines, Metal3, strapped down to the access gates
+    set wlY [expr {$qTrackY - 0.045}]
+    set wl2Y [expr {$wlY + 0.45}]
+    set stackLeft [list 0.315 [expr {$width - 0.515}]]
+    set gates [expr {$tied ? 1 : 2}]
+    for {set side 0} {$side < $gates} {incr side} {
+        set x [lindex $stackLeft $side]
+        set padX [expr {$side ? $x : $x + 0.04}]
+        rect poly [expr {$padX - 0.07}] [expr {$qTrackY - 0.07}] [expr {$padX + $cont + 0.07}] [expr {$qTrackY + $cont + 0.07}]
+        contact pc $padX $qTrackY
+        rect metal1 [expr {$side ? $x - 0.05 : $x - 0.15}] [expr {$wlY - 0.005}] [expr {$side ? $x + $via + 0.15 : $x + $via + 0.05}] [expr {$wlY + $via + 0.02}]
+        rect via1 $x $wlY [expr {$x + $via}] [expr {$wlY + $via}]
+        set top [expr {$side ? $wl2Y + $via + 0.065 : $wlY + $via + 0.095}]
+        rect metal2 [expr {$x - 0.09}] [expr {$wlY - 0.095}] [expr {$x + $via + 0.11}] $top
+        set y [expr {$side ? $wl2Y : $wlY}]
+        rect via2 $x $y [expr {$x + $via}] [expr {$y + $via}]
+    }
+    rect metal3 0 [expr {$wlY - 0.02}] $width [expr {$wlY + $via + 0.02}]
+    if {!$tied} {
+        rect metal3 0 [expr {$wl2Y - 0.02}] $width [expr {$wl2Y + $via + 0.02}]
+    }
+
+    # replica ties: QB to VDD, the right access gate to VSS
+    if {$tied} {
+        set x [expr {$width - $qContX + 0.14}]
+        rect metal1 [expr {$x - $cont}] $pContY $x $height
+        set x [expr {$width - $axlX}]
+        rect poly [expr {$x - $lShort / 2}] $tapY [expr {$x + $lShort / 2}] [expr {$accessBottom - $gateCap}]
+        rect poly [expr {$x - 0.15}] $tapY [expr {$x + 0.15}] [expr {-$tapY}]
+        contact pc [expr {$x - $half}] -$half
+    }
+
+    # ports, labelled on metal
+    set ports [list BL metal2 [expr {$centre - 0.05}] [expr {$height / 2}] \
+                   WL metal3 0.1 [expr {$wlY + 0.05}] \
+                   WL2 metal3 0.1 [expr {$wl2Y + 0.05}] \
+                   VDD metal1 0.05 [expr {$height - 0.05}] \
+                   VSS metal1 0.05 -0.05]
+    set index 0
+    foreach {port layer x y} $ports {
+        if {$tied && $port eq "WL2"} continue
+        box values $x $y [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $port center $layer
+        port make [incr index]
+    }
+
+    box values 0 0 $width $height
+    drc check
+    drc catchup
+    set errors [expr {[llength [drc listall why]] / 2}]
+    puts [format "%s: pitch %.3f um along the word line, %.3f um along the bit line, area %.3f um2, %d Magic DRC rules broken" \
+              $name $width $height [expr {$width * $height}] $errors]
+    cd build/layout
+    save $name
+    gds write $name.gds
+    cd ../..
+}
+
+file mkdir build/layout
+draw_cell bitcell 0
+draw_cell bitcell_tied 1
+quit -noprompt

@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is transistors on the kit's devices. Only the bitcell and the tied replica cell are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. Nothing is drawn yet, so every 
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
+Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents and the wording of one pending row, and add the drawn cells' script and its make target, which no bench or check of CI uses. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest 
 
 ## Layout rules
 
-Nothing is drawn yet. The array and the replica column will be drawn under the kit's ordinary logic rules, and the kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
+The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell and the tied replica cell alone: 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. Both cells passed the kit's DRC with zero errors and matched in LVS when signoff's drc and lvs checks were run on them from a private configuration. They are not yet placed into an array, given to signoff in a configuration of their own, or used by any bench, so every figure above still comes from the schematic. The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
 
 ## Benches
 
@@ -165,8 +165,9 @@ A 2-core machine cannot fit CI's 120 minutes: about 303 core-minutes on two core
 |---|---|
 | xschem/ | leaf cells as xschem schematics, netlisted by `make netlist` into build/netlist |
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
+| layout/ | the Magic script of the drawn core (so far the bitcell and the tied replica cell) |
 | rtl/ | the March C- self-test controller and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the corner crossings |

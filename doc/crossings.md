@@ -31,7 +31,7 @@ This runs `signoff sim` on benches/crossings.toml at the four crossings with `-j
 
 ## Results
 
-The run was `make crossings` on 2026-12-25 (20:36 to 20:50 UTC), at commit fd3b757 on schematic netlists with estimated wire loads. The shared bench code carried uncommitted additions at the time, none of which the codes bench calls. Every figure below comes from that run.
+The run was `make crossings` on 2026-12-25 (23:02 to 23:14 UTC), on the circuits and benches of commit 13c05ee, schematic netlists with estimated wire loads. Every figure below comes from that run.
 
 | Row | Limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs | Status |
 |---|---|---|---|---|---|---|
@@ -40,15 +40,15 @@ The run was `make crossings` on 2026-12-25 (20:36 to 20:50 UTC), at commit fd3b7
 | dr2_read1 | at least 1 | 1 | 1 | 1 | 1 | met |
 | dr3_settle_ramp, ns | at most 100 | 0 | 0 | 0 | 0 | met |
 | dr3_settle_refen, ns | at most 100 | 23.3 | 12.3 | 15.7 | 18.7 | met |
-| dr4_code0, mV | at least 170 | 260.6 | 228.6 | 266.9 | 269.3 | met |
-| dr4_step, mV | at most 50 | 46.3 | 32.9 | 36.4 | 42.0 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 31.8 | 25.5 | 26.8 | 33.8 | met |
-| dr1_release_code0, ps | at least 50 | 459 | 534 | 731 | 385 | met |
-| retention: standby current, uA | at most 5 | 0.017 | 2.100 | 0.009 | 2.465 | met |
-| retention_stretch, uA | at most 1.5 (stretch) | 0.017 | 2.100 | 0.009 | 2.465 | missed at ff_hot_lv and ff_wcs |
+| dr4_code0, mV | at least 170 | 258.7 | 227.7 | 266.3 | 268.5 | met |
+| dr4_step, mV | at most 50 | 46.3 | 33.5 | 37.5 | 42.8 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 34.5 | 25.1 | 27.7 | 32.3 | met |
+| dr1_release_code0, ps | at least 50 | 460 | 534 | 732 | 385 | met |
+| retention: standby current, uA | at most 5 | 0.017 | 2.106 | 0.009 | 2.472 | met |
+| retention_stretch, uA | at most 1.5 (stretch) | 0.017 | 2.106 | 0.009 | 2.472 | missed at ff_hot_lv and ff_wcs |
 | retention_array, uA | at most 2 | 0.001 | 0.416 | 0.0003 | 0.479 | met |
 | retention_replica, uA | at most 0.2 | 0.0001 | 0.026 | 0.00002 | 0.030 | met |
-| retention_periphery, uA | at most 1.5 | 0.009 | 1.650 | 0.008 | 1.937 | missed at ff_hot_lv and ff_wcs |
+| retention_periphery, uA | at most 1.5 | 0.009 | 1.656 | 0.008 | 1.943 | missed at ff_hot_lv and ff_wcs |
 | retention_reference, uA | at most 0.05 | 0.007 | 0.009 | 0.001 | 0.019 | met |
 
 The write margin's mean and sigma over the 40 samples were 339.5 and 15.0 mV at ss_cold_hv, 335.7 and 9.2 mV at ff_hot_lv, 215.2 and 15.8 mV at ss_bcs, and 409.5 and 7.5 mV at ff_wcs.
@@ -57,32 +57,32 @@ The codes bench also prints the swing at every code and the read errors over its
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| swing at code 0, mV | 260.6 | 228.6 | 266.9 | 269.3 |
-| swing at code 1, mV | 301.3 | 257.4 | 298.4 | 305.5 |
-| swing at code 2, mV | 345.3 | 290.3 | 334.4 | 347.5 |
-| swing at code 3, mV | 391.1 | 323.2 | 370.2 | 385.8 |
-| swing at code 4, mV | 422.9 | 348.7 | 397.0 | 419.6 |
-| swing at code 5, mV | 469.3 | 380.0 | 432.3 | 459.9 |
-| swing at code 6, mV | 513.0 | 412.0 | 468.7 | 499.6 |
-| swing at code 7, mV | 556.5 | 443.7 | 504.2 | 539.3 |
+| swing at code 0, mV | 258.7 | 227.7 | 266.3 | 268.5 |
+| swing at code 1, mV | 299.8 | 258.1 | 297.8 | 305.5 |
+| swing at code 2, mV | 346.0 | 290.4 | 335.3 | 348.3 |
+| swing at code 3, mV | 389.6 | 323.9 | 369.8 | 387.8 |
+| swing at code 4, mV | 424.1 | 349.0 | 397.5 | 420.1 |
+| swing at code 5, mV | 469.3 | 380.3 | 432.0 | 460.5 |
+| swing at code 6, mV | 512.3 | 412.5 | 467.7 | 501.3 |
+| swing at code 7, mV | 556.3 | 445.1 | 503.4 | 539.2 |
 | read errors, codes 0 to 7 | 0 | 0 | 0 | 0 |
 
 ## Misses
 
 Two rows miss, both at the two fast crossings and both in standby:
 
-- retention_periphery is 1.937 uA at ff_wcs and 1.650 uA at ff_hot_lv, against 1.5 uA. This is the miss already listed at the fast corner (1.936 uA there). The periphery's standby current does not depend on its passives, so ff_wcs repeats the fast figure, and the lower supply of ff_hot_lv takes only 15 % off. We read it as subthreshold leakage of the wide output PMOS of the flops and drivers at 105 C, which falls only a little with the supply. The fix is the one already listed for fast (longer-channel PMOS where Vt rises with L, or the REFEN header), and it would cover both crossings.
-- retention_stretch is 2.465 uA at ff_wcs and 2.100 uA at ff_hot_lv, against the 1.5 uA stretch goal, for the same reason. The total meets the 5 uA limit at every crossing.
+- retention_periphery is 1.943 uA at ff_wcs and 1.656 uA at ff_hot_lv, against 1.5 uA. This is the miss already listed at the fast corner (1.943 uA there). The periphery's standby current does not depend on its passives, so ff_wcs repeats the fast figure, and the lower supply of ff_hot_lv takes only 15 % off. We read it as subthreshold leakage of the wide output PMOS of the flops and drivers at 105 C, which falls only a little with the supply. The fix is the one already listed for fast (longer-channel PMOS where Vt rises with L, or the REFEN header), and it would cover both crossings.
+- retention_stretch is 2.472 uA at ff_wcs and 2.106 uA at ff_hot_lv, against the 1.5 uA stretch goal, for the same reason. The total meets the 5 uA limit at every crossing.
 
 No block stopped working. Every run converged, and the codes bench read every code without error at every crossing.
 
 ## Margins to watch
 
-The trim step reaches 46.3 mV at ss_cold_hv, against 50 mV (38.6 mV at slow). Each code adds a fixed share of the replica line's swing to its trip point, and that swing scales with the supply, so the step grows by close to 1.32/1.08. wcs MIM adds to it, because the trim loads are MIM and the bit line is not (42.0 mV at ff_wcs against 40.1 mV at fast, and 36.4 mV at ss_bcs against 38.6 mV at slow). No crossing puts sf at 1.32 V with wcs passives. By these trends it would give about 44 mV, which has not been run.
+The trim step reaches 46.3 mV at ss_cold_hv, against 50 mV (37.9 mV at slow). Each code adds a fixed share of the replica line's swing to its trip point, and that swing scales with the supply, so the step grows by close to 1.32/1.08. wcs MIM adds to it, because the trim loads are MIM and the bit line is not (42.8 mV at ff_wcs against 42.4 mV at fast, and 37.5 mV at ss_bcs against 37.9 mV at slow). No crossing puts sf at 1.32 V with wcs passives. By these trends it would give about 44 mV, which has not been run.
 
-The swing at the higher codes passes the 450 mV of swing_high at ss_cold_hv (code 5 and above), ff_wcs (code 5 and above) and ss_bcs (code 6 and above). No row judges that, because swing_high and dr4_swing_at_code are taken at the trim procedure's code. The procedure chose code 1 at every sign-off corner, and code 0 read without error at every crossing, so we expect code 1 here too. It gives 257 to 305 mV. The checkerboard bench, which runs the procedure, was not run at the crossings.
+The swing at the higher codes passes the 450 mV of swing_high at ss_cold_hv (code 5 and above), ff_wcs (code 5 and above) and ss_bcs (code 6 and above). No row judges that, because swing_high and dr4_swing_at_code are taken at the trim procedure's code. The procedure chose code 1 at every sign-off corner, and code 0 read without error at every crossing, so we expect code 1 here too. It gives 258 to 306 mV. The checkerboard bench, which runs the procedure, was not run at the crossings.
 
-The bitcell holds no resistor, MIM or HBT, so its write margin at ss_bcs is exactly the slow corner's figure (167.6 mV). It is lowest there because the supply is lowest. The amplifier resolves slowest at ss_bcs (566 ps from SAE, and Q 844 ps after SAE), and dr1_release_code0 is still 731 ps there. The trip point at ff_wcs (-2.55 mV) lies closer to zero than at fast (-7.57 mV), and every crossing stays inside 10 mV.
+The bitcell holds no resistor, MIM or HBT, so its write margin at ss_bcs is exactly the slow corner's figure (167.6 mV). It is lowest there because the supply is lowest. The amplifier resolves slowest at ss_bcs (566 ps from SAE, and Q 844 ps after SAE), and dr1_release_code0 is still 732 ps there. The trip point at ff_wcs (-2.55 mV) lies closer to zero than at fast (-7.57 mV), and every crossing stays inside 10 mV.
 
 ## CPU time
 
@@ -90,11 +90,11 @@ Every ngspice run is single-threaded. The figures are ngspice's own elapsed time
 
 | Bench | Runs | CPU, s | Longest run, s |
 |---|---|---|---|
-| codes | 4 | 877 | 245 (ss_cold_hv) |
-| retention | 4 | 330 | 95 (ss_bcs) |
-| write_margin | 160 | 186 | 1.8 |
-| sense_trip | 4 | about 169 (wall) | 52 |
-| vref_settle | 4 | about 1 (wall) | 0.4 |
-| all, including signoff itself | 176 | 1,572 (26.2 core-minutes) | |
+| codes | 4 | 773 | 213 (ss_cold_hv) |
+| retention | 4 | 276 | 77 (ss_cold_hv) |
+| write_margin | 160 | 171 | 1.8 |
+| sense_trip | 4 | about 176 (wall) | 47 |
+| vref_settle | 4 | about 2 (wall) | 1 |
+| all, including signoff itself | 176 | 1,405 (23.4 core-minutes) | |
 
-The run took 13 minutes 17 s of wall time with `-j 2`.
+The run took 12 minutes of wall time with `-j 2`.

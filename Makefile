@@ -43,7 +43,7 @@ cosim-check: cosim
 	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
 
-# the drawn cells, into build/layout; not yet placed into an array or used by a bench
+# the drawn cells and the 16 x 16 array, into build/layout; no bench or sign-off configuration uses them yet
 layout:
 	@mkdir -p build/layout
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl

@@ -66,7 +66,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
 Review of the drawn core and the simulation budget
 --------------------------------------------------
 
-The plan's layout and simulation budget were read again after the first whole circuit had landed. Only the bitcell and the tied replica cell are drawn so far, so the findings on the extracted array (DR11 and DR14) have no fix built yet.
+The plan's layout and simulation budget were read again after the first whole circuit had landed. Only the bitcell, the tied replica cell and the array are drawn so far, and no bench uses them, so the findings on the extracted array (DR11 and DR14) have no fix built yet.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,12 @@ The plan's layout and simulation budget were read again after the first whole ci
    * - DR13
      - A pitch of 3.06 um along the word line breaks the poly end-cap and gate spacing rules between neighbouring cells.
      - minor
-     - The drawn bitcell runs its gates along the bit line, so no poly end cap faces the next column, and its pitch is set from the kit's rules in layout/core.tcl: 2.95 um along the word line and 2.42 um along the bit line, where the schematic's estimate took 1.6 um. spice/array.py has not been rerun with it, and the array is not placed yet.
-     - The bitcell and the tied cell alone passed the kit's DRC (signoff's drc, private configuration). The DRC of the placed array in a core configuration is not built yet.
+     - The drawn bitcell runs its gates along the bit line, so no poly end cap faces the next column, and its pitch is set from the kit's rules in layout/core.tcl: 2.95 um along the word line and 2.42 um along the bit line, where the schematic's estimate took 1.6 um. The 16 x 16 array is placed with every other row mirrored. spice/array.py has not been rerun with the drawn pitch.
+     - The two cells and the array passed the kit's DRC and matched in LVS (signoff's drc and lvs, private configuration). The core configuration that runs them in CI is not built yet.
    * - DR14
      - The sample capacitor and the trip bench stay matched to the estimated bit line, while the Metal1 strap adds about 5 fF.
      - major
-     - Not built yet. The first extraction of a lone drawn cell gives 1.26 fF of bit-line wiring per cell, so a 16-cell line may carry about 20 fF of wiring against the 8.6 fF estimate, which makes this finding larger than the review's case.
+     - Not built yet. The extraction of the drawn array gives about 21 fF of wiring on each bit line (BL0 20.8 fF, BL7 21.0 fF), where the schematic's estimate carries 2 to 3 fF of wire beside the cells' junctions, so the sample capacitor and the trip bench will move further than the review's case.
      - Not built yet.
    * - DR15
      - The budget for the drawn core did not add up, a three-part self-test leaves one part of 64 operations, and parts hidden inside one bench are not counted by signoff's -j.

@@ -1,4 +1,4 @@
-# Bitcell and tied replica cell of the wispram array, painted from boxes
+# Bitcell and tied replica cell of the wispram array, painted from boxes, and the 16 x 16 array of bitcells
 
 # Origin at the cell's lower left corner, units in um. The cell is mirrored in Y
 # about y = 0 (VSS rail, substrate tie) and y = height (VDD rail, well tie), and
@@ -51,6 +51,8 @@ set pGate       [expr {$pBottom + ($pTop - $pBottom - $wUp) / 2}]
 set polyTop     [expr {$pGate + $wUp + $gateCap}]
 set height      [expr {$pTop + $actSpace + 0.05 + $cont / 2 + $actOver}]
 set wellBottom  [expr {$pBottom - $wellOver}]
+set wlY         [expr {$qTrackY - 0.045}]
+set wl2Y        [expr {$wlY + 0.45}]
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -88,7 +90,9 @@ proc draw_cell {name tied} {
     contact psc 0.84 -$half
 
     # well tie on the VDD edge; NW.e asks 0.24 um of well round it
-    rect nsd [expr {$centre - 0.205}] [expr {$height + $tapY}] [expr {$centre + 0.205}] [expr {$height - $tapY}]
+    # The tie is 0.7 um wide, more than it needs. In the array the pull-ups' implant from
+    # the rows on both sides closes round it, and the hole must still reach pSD.l (0.25 um2).
+    rect nsd [expr {$centre - 0.35}] [expr {$height + $tapY}] [expr {$centre + 0.35}] [expr {$height - $tapY}]
     contact nsc [expr {$centre - $half}] [expr {$height - $half}]
     rect nwell 0 $wellBottom $width [expr {$height - $tapY + $tapWell}]
 
@@ -145,8 +149,6 @@ proc draw_cell {name tied} {
     rect metal1 [expr {$vddContX - 0.05}] $pContY [expr {$vddContX + $cont + 0.05}] [expr {$pContY + $cont}]
 
     # word lines, Metal3, strapped down to the access gates
-    set wlY [expr {$qTrackY - 0.045}]
-    set wl2Y [expr {$wlY + 0.45}]
     set stackLeft [list 0.315 [expr {$width - 0.515}]]
     set gates [expr {$tied ? 1 : 2}]
     for {set side 0} {$side < $gates} {incr side} {
@@ -202,7 +204,84 @@ proc draw_cell {name tied} {
     cd ../..
 }
 
+# a port label on a small patch of its own metal, in the top cell
+proc pin {name layer x y} {
+    global portIndex
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    paint $layer
+    label $name center $layer
+    port make [incr portIndex]
+}
+
+proc draw_array {name words bits} {
+    foreach var [info globals] { global $var }
+    load $name
+    set right [expr {$bits * $width}]
+    set top [expr {$words * $height}]
+
+    # cells; odd rows are flipped about their upper edge, so each pair shares a VDD rail
+    for {set row 0} {$row < $words} {incr row} {
+        for {set column 0} {$column < $bits} {incr column} {
+            set x [format %.3f [expr {$column * $width}]]
+            if {$row % 2} {
+                getcell bitcell v child 0 0 parent $x [format %.3f [expr {($row + 1) * $height}]]
+            } else {
+                getcell bitcell child 0 0 parent $x [format %.3f [expr {$row * $height}]]
+            }
+            identify xr${row}c$column
+        }
+    }
+
+    # rail straps, Metal1: VSS down the left side, VDD down the right
+    # They stay 0.28 um wide to keep clear of the wide-metal spacing rules (M1.e, M1.f).
+    set strapWidth 0.28
+    set strapGap 0.3
+    set vssLeft [expr {-$strapGap - $strapWidth}]
+    set vddRight [expr {$right + $strapGap + $strapWidth}]
+    rect metal1 $vssLeft [expr {-$rail / 2}] [expr {-$strapGap}] [expr {$top + $rail / 2}]
+    rect metal1 [expr {$right + $strapGap}] [expr {$height - $rail / 2}] $vddRight [expr {$top - $height + $rail / 2}]
+    for {set row 0} {$row <= $words} {incr row 2} {
+        set y [expr {$row * $height}]
+        rect metal1 $vssLeft [expr {$y - $rail / 2}] 0.1 [expr {$y + $rail / 2}]
+        if {$row < $words} {
+            set y [expr {$y + $height}]
+            rect metal1 [expr {$right - 0.1}] [expr {$y - $rail / 2}] $vddRight [expr {$y + $rail / 2}]
+        }
+    }
+
+    # ports, in the schematic's order
+    global portIndex
+    set portIndex 0
+    for {set column 0} {$column < $bits} {incr column} {
+        pin BL$column metal2 [expr {$column * $width + $centre}] [expr {$height / 2}]
+    }
+    foreach {prefix track} [list WL $wlY WL2_ $wl2Y] {
+        set offset [expr {$track + $via / 2}]
+        for {set row 0} {$row < $words} {incr row} {
+            set y [expr {$row % 2 ? ($row + 1) * $height - $offset : $row * $height + $offset}]
+            pin $prefix$row metal3 0.15 $y
+        }
+    }
+    pin VDD metal1 [expr {$vddRight - $strapWidth / 2}] [expr {$top / 2}]
+    pin VSS metal1 [expr {$vssLeft + $strapWidth / 2}] [expr {$top / 2}]
+
+    select top cell
+    set bounds [box values]
+    drc check
+    drc catchup
+    set errors [expr {[llength [drc listall why]] / 2}]
+    set sizeX [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set sizeY [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    puts [format "%s: %d x %d cells, %.3f x %.3f um at the cell pitch, %.3f x %.3f um overall, area %.1f um2, %d Magic DRC rules broken" \
+              $name $words $bits $right $top $sizeX $sizeY [expr {$sizeX * $sizeY}] $errors]
+    cd build/layout
+    save $name
+    gds write $name.gds
+    cd ../..
+}
+
 file mkdir build/layout
 draw_cell bitcell 0
 draw_cell bitcell_tied 1
+draw_array array 16 16
 quit -noprompt

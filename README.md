@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. Only the bitcell and the tied replica cell are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is transistors on the kit's devices. Only the bitcell, the tied replica cell and the array are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -119,7 +119,7 @@ The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest 
 
 ## Layout rules
 
-The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell and the tied replica cell alone: 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. Both cells passed the kit's DRC with zero errors and matched in LVS when signoff's drc and lvs checks were run on them from a private configuration. They are not yet placed into an array, given to signoff in a configuration of their own, or used by any bench, so every figure above still comes from the schematic. The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
+The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell and the 16 x 16 array. The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column is not drawn yet, and nothing drawn is given to signoff in a configuration of its own or used by any bench, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row. The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
 
 ## Benches
 
@@ -165,7 +165,7 @@ A 2-core machine cannot fit CI's 120 minutes: about 303 core-minutes on two core
 |---|---|
 | xschem/ | leaf cells as xschem schematics, netlisted by `make netlist` into build/netlist |
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
-| layout/ | the Magic script of the drawn core (so far the bitcell and the tied replica cell) |
+| layout/ | the Magic script of the drawn core (so far the bitcell, the tied replica cell and the array) |
 | rtl/ | the March C- self-test controller and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |

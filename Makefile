@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout sim timing crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png sim timing crossings test signoff clean
 
 all: netlist array cosim
 
@@ -43,10 +43,14 @@ cosim-check: cosim
 	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
 
-# the drawn cells and the 16 x 16 array, into build/layout; no bench or sign-off configuration uses them yet
+# the drawn cells, the array and the replica column, into build/layout; no bench or sign-off configuration uses them yet
 layout:
 	@mkdir -p build/layout
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# doc/layout.png, a generated picture of the drawn core, committed beside its script
+layout-png: layout
+	klayout -zz -r doc/layout_png.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

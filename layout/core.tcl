@@ -1,4 +1,4 @@
-# Bitcell and tied replica cell of the wispram array, painted from boxes, and the 16 x 16 array of bitcells
+# Bitcell and tied replica cell of the wispram array, painted from boxes, with the 16 x 16 array and the replica column
 
 # Origin at the cell's lower left corner, units in um. The cell is mirrored in Y
 # about y = 0 (VSS rail, substrate tie) and y = height (VDD rail, well tie), and
@@ -280,8 +280,89 @@ proc draw_array {name words bits} {
     cd ../..
 }
 
+proc draw_replica {name words active} {
+    foreach var [info globals] { global $var }
+    load $name
+    set top [expr {$words * $height}]
+
+    # tied cells, mirrored row by row as in the array
+    for {set row 0} {$row < $words} {incr row} {
+        if {$row % 2} {
+            getcell bitcell_tied v child 0 0 parent 0 [format %.3f [expr {($row + 1) * $height}]]
+        } else {
+            getcell bitcell_tied child 0 0 parent 0 [format %.3f [expr {$row * $height}]]
+        }
+        identify xrep$row
+    }
+
+    # shield, Metal2, where the next column's bit line would run
+    # It stands in for a quiet neighbour on the outer side and also serves as the VSS strap.
+    # Nothing is drawn on the inner side, which is kept for the array's last column. Note that
+    # the tied cell's word line reaches both cell edges, so abutting the array as drawn would
+    # join each replica word line to the array's word line of the same row.
+    set shieldLeft [expr {$width + $centre - $via / 2}]
+    set shieldRight [expr {$shieldLeft + $via}]
+    rect metal2 $shieldLeft [expr {-$rail / 2 - 0.05}] $shieldRight [expr {$top + $rail / 2 + 0.05}]
+
+    # rail straps: VSS rails onto the shield, VDD rails under it to a Metal1 strap
+    set strapWidth 0.28
+    set vddLeft [expr {$shieldRight + 0.3}]
+    set vddRight [expr {$vddLeft + $strapWidth}]
+    rect metal1 $vddLeft [expr {$height - $rail / 2}] $vddRight [expr {$top - $height + $rail / 2}]
+    for {set row 0} {$row <= $words} {incr row 2} {
+        set y [expr {$row * $height}]
+        rect metal1 [expr {$width - 0.1}] [expr {$y - $rail / 2}] [expr {$shieldRight + 0.05}] [expr {$y + $rail / 2}]
+        rect via1 $shieldLeft [expr {$y - $via / 2}] $shieldRight [expr {$y + $via / 2}]
+        if {$row < $words} {
+            set y [expr {$y + $height}]
+            rect metal1 [expr {$width - 0.1}] [expr {$y - $rail / 2}] $vddRight [expr {$y + $rail / 2}]
+        }
+    }
+
+    # word lines: the first rows to a Metal3 strap over the VDD strap, the rest onto the shield
+    set offset [expr {$wlY + $via / 2}]
+    for {set row 0} {$row < $words} {incr row} {
+        set y [expr {$row % 2 ? ($row + 1) * $height - $offset : $row * $height + $offset}]
+        set bottom [expr {$y - $via / 2 - 0.02}]
+        set upper [expr {$y + $via / 2 + 0.02}]
+        if {$row < $active} {
+            rect metal3 [expr {$width - 0.1}] $bottom $vddRight $upper
+            if {$row == 0} { set rwlBottom $bottom }
+            set rwlTop $upper
+        } else {
+            rect metal3 [expr {$width - 0.1}] $bottom [expr {$shieldRight + 0.05}] $upper
+            rect via2 $shieldLeft [expr {$y - $via / 2}] $shieldRight [expr {$y + $via / 2}]
+        }
+    }
+    rect metal3 $vddLeft $rwlBottom $vddRight $rwlTop
+
+    # ports, in the schematic's order
+    global portIndex
+    set portIndex 0
+    set strapMiddle [expr {($vddLeft + $vddRight) / 2}]
+    pin RBL metal2 $centre [expr {$height / 2}]
+    pin RWL metal3 $strapMiddle [expr {($rwlBottom + $rwlTop) / 2}]
+    pin VDD metal1 $strapMiddle [expr {$top / 2}]
+    pin VSS metal2 [expr {$shieldLeft + $via / 2}] [expr {$top / 2 + $height / 2}]
+
+    select top cell
+    set bounds [box values]
+    drc check
+    drc catchup
+    set errors [expr {[llength [drc listall why]] / 2}]
+    set sizeX [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set sizeY [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    puts [format "%s: %d tied cells, %d on RWL, %.3f x %.3f um overall, area %.1f um2, %d Magic DRC rules broken" \
+              $name $words $active $sizeX $sizeY [expr {$sizeX * $sizeY}] $errors]
+    cd build/layout
+    save $name
+    gds write $name.gds
+    cd ../..
+}
+
 file mkdir build/layout
 draw_cell bitcell 0
 draw_cell bitcell_tied 1
 draw_array array 16 16
+draw_replica replica 16 5
 quit -noprompt

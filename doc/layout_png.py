@@ -1,0 +1,47 @@
+"""Writes doc/layout.png, a picture of the drawn core, from the GDS that `make layout` leaves in build/layout.
+The PNG is generated: run `make layout-png` after changing layout/core.tcl, and commit the result.
+
+    klayout -zz -r doc/layout_png.py
+"""
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+CELLS = ["array", "replica"]
+WIDTH = 700
+
+drawn = [ROOT / "build/layout" / f"{cell}.gds" for cell in CELLS]
+drawn = [path for path in drawn if path.exists()]
+if not drawn or drawn[0].stem != "array":
+    raise SystemExit("build/layout/array.gds is missing: run make layout")
+
+# the replica column stands to the right of the array's column 15, as it will in the core
+layout = db.Layout()
+top = layout.create_cell("core")
+x = 0.0
+for path in drawn:
+    part = db.Layout()
+    part.read(str(path))
+    cell = part.top_cell()
+    copy = layout.create_cell(cell.name)
+    copy.copy_tree(cell)
+    box = copy.dbbox()
+    top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + 2.0
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.show_layout(layout, False)
+view.load_layer_props(str(LAYERS))
+view.max_hier()
+view.zoom_fit()
+box = top.dbbox()
+view.save_image(str(ROOT / "doc/layout.png"), WIDTH, int(WIDTH * box.height() / box.width()))
+print(f"doc/layout.png: {', '.join(path.stem for path in drawn)}, {box.width():.1f} x {box.height():.1f} um")

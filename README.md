@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. Only the bitcell, the tied replica cell and the array are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is transistors on the kit's devices. Only the array and the replica column are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. Only the bitcell, the tied repl
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents and the wording of one pending row, and add the drawn cells' script and its make target, which no bench or check of CI uses. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
+Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents and the wording of one pending row, and add the drawn core's script, its picture and their make targets, which no bench or check of CI uses. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +119,10 @@ The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest 
 
 ## Layout rules
 
-The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell and the 16 x 16 array. The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column is not drawn yet, and nothing drawn is given to signoff in a configuration of its own or used by any bench, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row. The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
+The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. It passed DRC and LVS the same way (96 devices). It cannot yet abut the array, because the tied cell's Metal3 word line reaches both cell edges and would join the array's word line of the same row. Nothing drawn is given to signoff in a configuration of its own or used by any bench yet, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line and 19.4 fF on the replica bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row.
+
+![The drawn array and, on its right, the replica column](doc/layout.png)
+ The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
 
 ## Benches
 
@@ -165,9 +168,9 @@ A 2-core machine cannot fit CI's 120 minutes: about 303 core-minutes on two core
 |---|---|
 | xschem/ | leaf cells as xschem schematics, netlisted by `make netlist` into build/netlist |
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
-| layout/ | the Magic script of the drawn core (so far the bitcell, the tied replica cell and the array) |
+| layout/ | the Magic script of the drawn core: the bitcell, the tied replica cell, the array and the replica column |
 | rtl/ | the March C- self-test controller and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes and the corner crossings |
+| doc/ | the design review table, the design notes, the corner crossings and the layout picture with its script |

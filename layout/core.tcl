@@ -15,6 +15,8 @@ set polyDiff   0.07  ;# Gat.d
 set wellOver   0.31  ;# NW.c, NW.d
 set tapWell    0.24  ;# NW.e
 set m1Space    0.18  ;# M1.b
+set m3Space    0.21  ;# M3.b
+set m3End      0.05  ;# M3.c1
 set via        0.20  ;# V1.a and V2.a as Magic draws them
 set rail       0.24
 
@@ -53,6 +55,13 @@ set height      [expr {$pTop + $actSpace + 0.05 + $cont / 2 + $actOver}]
 set wellBottom  [expr {$pBottom - $wellOver}]
 set wlY         [expr {$qTrackY - 0.045}]
 set wl2Y        [expr {$wlY + 0.45}]
+
+# left word-line stack, and where the tied cell's word line ends
+# It stops at least M3.b short of both edges, which keeps it apart from the
+# array's word lines when the replica column abuts column 15.
+set stackX      0.315
+set wlInset     [expr {$stackX - $m3End}]
+if {$wlInset < $m3Space} { error "tied word line ends $wlInset um from the cell edge" }
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -149,7 +158,7 @@ proc draw_cell {name tied} {
     rect metal1 [expr {$vddContX - 0.05}] $pContY [expr {$vddContX + $cont + 0.05}] [expr {$pContY + $cont}]
 
     # word lines, Metal3, strapped down to the access gates
-    set stackLeft [list 0.315 [expr {$width - 0.515}]]
+    set stackLeft [list $stackX [expr {$width - 0.515}]]
     set gates [expr {$tied ? 1 : 2}]
     for {set side 0} {$side < $gates} {incr side} {
         set x [lindex $stackLeft $side]
@@ -163,7 +172,8 @@ proc draw_cell {name tied} {
         set y [expr {$side ? $wl2Y : $wlY}]
         rect via2 $x $y [expr {$x + $via}] [expr {$y + $via}]
     }
-    rect metal3 0 [expr {$wlY - 0.02}] $width [expr {$wlY + $via + 0.02}]
+    set wlLeft [expr {$tied ? $wlInset : 0}]
+    rect metal3 $wlLeft [expr {$wlY - 0.02}] [expr {$width - $wlLeft}] [expr {$wlY + $via + 0.02}]
     if {!$tied} {
         rect metal3 0 [expr {$wl2Y - 0.02}] $width [expr {$wl2Y + $via + 0.02}]
     }
@@ -180,7 +190,7 @@ proc draw_cell {name tied} {
 
     # ports, labelled on metal
     set ports [list BL metal2 [expr {$centre - 0.05}] [expr {$height / 2}] \
-                   WL metal3 0.1 [expr {$wlY + 0.05}] \
+                   WL metal3 [expr {$wlLeft + 0.1}] [expr {$wlY + 0.05}] \
                    WL2 metal3 0.1 [expr {$wl2Y + 0.05}] \
                    VDD metal1 0.05 [expr {$height - 0.05}] \
                    VSS metal1 0.05 -0.05]
@@ -297,9 +307,7 @@ proc draw_replica {name words active} {
 
     # shield, Metal2, where the next column's bit line would run
     # It stands in for a quiet neighbour on the outer side and also serves as the VSS strap.
-    # Nothing is drawn on the inner side, which is kept for the array's last column. Note that
-    # the tied cell's word line reaches both cell edges, so abutting the array as drawn would
-    # join each replica word line to the array's word line of the same row.
+    # Nothing is drawn on the inner side, which is kept for the array's last column.
     set shieldLeft [expr {$width + $centre - $via / 2}]
     set shieldRight [expr {$shieldLeft + $via}]
     rect metal2 $shieldLeft [expr {-$rail / 2 - 0.05}] $shieldRight [expr {$top + $rail / 2 + 0.05}]
@@ -320,17 +328,19 @@ proc draw_replica {name words active} {
     }
 
     # word lines: the first rows to a Metal3 strap over the VDD strap, the rest onto the shield
+    # Each starts inside the tied cell, where its word line ends short of the edge.
     set offset [expr {$wlY + $via / 2}]
+    set wlStart [expr {$width - $wlInset - 0.1}]
     for {set row 0} {$row < $words} {incr row} {
         set y [expr {$row % 2 ? ($row + 1) * $height - $offset : $row * $height + $offset}]
         set bottom [expr {$y - $via / 2 - 0.02}]
         set upper [expr {$y + $via / 2 + 0.02}]
         if {$row < $active} {
-            rect metal3 [expr {$width - 0.1}] $bottom $vddRight $upper
+            rect metal3 $wlStart $bottom $vddRight $upper
             if {$row == 0} { set rwlBottom $bottom }
             set rwlTop $upper
         } else {
-            rect metal3 [expr {$width - 0.1}] $bottom [expr {$shieldRight + 0.05}] $upper
+            rect metal3 $wlStart $bottom [expr {$shieldRight + 0.05}] $upper
             rect via2 $shieldLeft [expr {$y - $via / 2}] $shieldRight [expr {$y + $via / 2}]
         }
     }

@@ -119,7 +119,7 @@ The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest 
 
 ## Layout rules
 
-The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. It passed DRC and LVS the same way (96 devices). It cannot yet abut the array, because the tied cell's Metal3 word line reaches both cell edges and would join the array's word line of the same row. Nothing drawn is given to signoff in a configuration of its own or used by any bench yet, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line and 19.4 fF on the replica bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row.
+The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. It passed DRC and LVS the same way (96 devices). The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines: a test cell of the two side by side passed DRC and LVS (1,632 devices, every word line its own net) from a private configuration. Nothing drawn is given to signoff in a configuration of its own or used by any bench yet, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line and 19.3 fF on the replica bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row.
 
 ![The drawn array and, on its right, the replica column](doc/layout.png)
  The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.

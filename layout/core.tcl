@@ -203,11 +203,24 @@ proc draw_cell {name tied} {
     }
 
     box values 0 0 $width $height
+    finish $name [format "pitch %.3f um along the word line, %.3f um along the bit line, area %.3f um2" \
+                      $width $height [expr {$width * $height}]]
+}
+
+# size of the selected top cell
+proc overall {} {
+    set bounds [box values]
+    set sizeX [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set sizeY [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    return [format "%.3f x %.3f um overall, area %.1f um2" $sizeX $sizeY [expr {$sizeX * $sizeY}]]
+}
+
+# Magic's DRC over the box, the summary line, and the .mag and GDS in build/layout
+proc finish {name summary} {
     drc check
     drc catchup
     set errors [expr {[llength [drc listall why]] / 2}]
-    puts [format "%s: pitch %.3f um along the word line, %.3f um along the bit line, area %.3f um2, %d Magic DRC rules broken" \
-              $name $width $height [expr {$width * $height}] $errors]
+    puts "$name: $summary, $errors Magic DRC rules broken"
     cd build/layout
     save $name
     gds write $name.gds
@@ -276,18 +289,7 @@ proc draw_array {name words bits} {
     pin VSS metal1 [expr {$vssLeft + $strapWidth / 2}] [expr {$top / 2}]
 
     select top cell
-    set bounds [box values]
-    drc check
-    drc catchup
-    set errors [expr {[llength [drc listall why]] / 2}]
-    set sizeX [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set sizeY [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    puts [format "%s: %d x %d cells, %.3f x %.3f um at the cell pitch, %.3f x %.3f um overall, area %.1f um2, %d Magic DRC rules broken" \
-              $name $words $bits $right $top $sizeX $sizeY [expr {$sizeX * $sizeY}] $errors]
-    cd build/layout
-    save $name
-    gds write $name.gds
-    cd ../..
+    finish $name [format "%d x %d cells, %.3f x %.3f um at the cell pitch, %s" $words $bits $right $top [overall]]
 }
 
 proc draw_replica {name words active} {
@@ -356,18 +358,7 @@ proc draw_replica {name words active} {
     pin VSS metal2 [expr {$shieldLeft + $via / 2}] [expr {$top / 2 + $height / 2}]
 
     select top cell
-    set bounds [box values]
-    drc check
-    drc catchup
-    set errors [expr {[llength [drc listall why]] / 2}]
-    set sizeX [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set sizeY [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    puts [format "%s: %d tied cells, %d on RWL, %.3f x %.3f um overall, area %.1f um2, %d Magic DRC rules broken" \
-              $name $words $active $sizeX $sizeY [expr {$sizeX * $sizeY}] $errors]
-    cd build/layout
-    save $name
-    gds write $name.gds
-    cd ../..
+    finish $name [format "%d tied cells, %d on RWL, %s" $words $active [overall]]
 }
 
 file mkdir build/layout

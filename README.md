@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. Only the array and the replica 
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 13c05ee on 2026-12-25 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. The commits after it change only documents and the wording of one pending row, and add the drawn core's script, its picture and their make targets, which no bench or check of CI uses. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
+Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 299721a on 2026-12-25 and 26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. An earlier CI run of 13c05ee, whose circuits and benches are the same, printed the same figures. The commits after 299721a change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -146,21 +146,21 @@ While the array is schematic, the benches hold one full row (word 0) and one ful
 
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
-CPU time of each bench in the CI run of commit 13c05ee (ngspice's own elapsed time of every run, summed over each run's folder; the two sense_trip runs print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
+CPU time of each bench in the CI run of commit 299721a (ngspice's own elapsed time of every run, summed over each run's folder; the two sense_trip runs print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
 
 | Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
 |---|---|---|---|---|
-| march (trim at two temperatures, then six parts) | 8 | 84.6 | 16.0 | 100 (longest part 20) |
-| checkerboard, five corners, with trim runs | 15 | 98.9 | 17.3 | 90 |
-| sense, ten samples, with trim runs | 30 | 58.1 | 2.3 | 70 |
-| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 60 | 47.9 | 4.5 | 50 |
-| setup_hold, slow and fast | 8 | 13.5 | 2.7 | 20 |
+| march (trim at two temperatures, then six parts) | 8 | 81.7 | 16.0 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 94.6 | 16.6 | 90 |
+| sense, ten samples, with trim runs | 30 | 52.2 | 1.9 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 60 | 51.8 | 4.7 | 50 |
+| setup_hold, slow and fast | 8 | 13.8 | 2.7 | 20 |
 | model bench, drawn core's rows, logic flow | | not built yet | | 45 |
-| all benches | 121 | about 303 | 17.3 | 375 (cap 380) |
+| all benches | 121 | about 294 | 16.6 | 375 (cap 380) |
 
-The sign-off took 58.7 minutes of wall time (3,520 s) and the whole of CI 59 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 17.3 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 28.5 minutes: its trim (4 minutes), then four 32-operation parts side by side (16 minutes), then the two 16-operation parts (8.5 minutes). The other benches shared the other four slots, and the power-up bench at slow, whose four states run one after another for 17.4 minutes, started late and ended last. The checkerboard's slow main run is the longest single process.
+The sign-off took 57.8 minutes of wall time (3,470 s) and the whole of CI 58.3 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.6 minutes, against 30. The run of 13c05ee took 59 minutes. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 26.9 minutes: its trim (4 minutes), then four 32-operation parts side by side (16 minutes), then the two 16-operation parts. The other benches shared the other four slots, and the power-up bench at slow, whose four states run one after another for 18.3 minutes, started late and ended last. The checkerboard's slow main run is the longest single process.
 
-A 2-core machine cannot fit CI's 120 minutes: about 303 core-minutes on two cores is two and a half hours before the model, the drawn core and the logic flow are added. Only the 8-core machine has been run.
+A 2-core machine cannot fit CI's 120 minutes: about 294 core-minutes on two cores is nearly two and a half hours before the model, the drawn core and the logic flow are added. Only the 8-core machine has been run.
 
 ## Repository
 

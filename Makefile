@@ -10,9 +10,9 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png sim timing crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png sim timing reduced-check crossings test signoff clean
 
-all: netlist array cosim
+all: netlist array layout cosim
 
 netlist: $(NETLISTS)
 
@@ -43,7 +43,7 @@ cosim-check: cosim
 	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
 
-# the drawn cells, the array and the replica column, into build/layout; no bench or sign-off configuration uses them yet
+# the drawn cells, the array and the replica column, into build/layout
 layout:
 	@mkdir -p build/layout
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
@@ -58,6 +58,10 @@ sim: all
 # ten cycles of the whole array at typical, timed (the simulation budget's base figure)
 timing: all
 	signoff sim benches/timing.toml whole10 --corner typ --out build/timing -j 1
+
+# the checkerboard on the whole extracted array at typical, to set beside the reduced array's, outside CI
+reduced-check: all
+	signoff sim benches/timing.toml checkerboard_whole checkerboard --corner typ --out build/reduced-check -j 2
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings:

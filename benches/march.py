@@ -68,7 +68,7 @@ def timing(element):
 
 
 def deck(vdd, temp, code, element, cells):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
     before, _ = values(element)
     cycles, done, stop = timing(element)
     clock = []
@@ -78,8 +78,7 @@ def deck(vdd, temp, code, element, cells):
     storage = sram.cell_saves(cells)
     lines = [
         f"* March C- element {element} at code {code} through the self-test controller",
-        f'.include "{header}"', f'.include "{netlist}"',
-        *(f'.include "{sram.ROOT / path}"' for path in [sram.ARRAYS["whole"], *sram.LEVELS]),
+        f'.include "{header}"', *(f'.include "{path}"' for path in sram.netlist_files("whole")),
         f".temp {temp:g}", f".param vdd={vdd:g}",
         # A pass-fail run on the whole array, so it takes ngspice's default tolerance in place of the figures' 1e-4
         ".option reltol=1e-3",

@@ -1,7 +1,5 @@
 * retention: standby current of the whole macro by block, fast corner
 
-.include spice/array.spice
-.include spice/replica.spice
 .include spice/rowdec.spice
 .include spice/timing.spice
 .include spice/wispram.spice

@@ -353,8 +353,7 @@ def proof_deck(ops, offsets, vdd, temp):
     names = ["v(clk)", *(f"v(q{bit})" for bit in range(sram.BITS)), *(f"v({pin})" for pin in FLOPS)]
     return "\n".join([
         "* setup and hold proof: every input edge at its limit, whole macro",
-        f'.include "{header}"', f'.include "{netlist}"',
-        *(f'.include "{sram.ROOT / path}"' for path in [sram.ARRAYS["bench"], *sram.LEVELS]),
+        f'.include "{header}"', *(f'.include "{path}"' for path in sram.netlist_files("bench")),
         f".temp {temp:g}", f".param vdd={vdd:g}", sram.instance(),
         *sources(changes, vdd, end), *(f"cq{bit} q{bit} 0 {sram.Q_LOAD}" for bit in range(sram.BITS)),
         ".save " + " ".join(names), f".tran 200p {sram.ps(end)}", ".control", "set wr_singlescale", "set wr_vecnames",

@@ -19,8 +19,9 @@ WORDS = 16
 BITS = 16
 
 # levels above the leaf cells, in the order ngspice needs them
-LEVELS = ["spice/replica.spice", "spice/rowdec.spice", "spice/timing.spice", "spice/wispram.spice"]
-ARRAYS = {"bench": "spice/array_bench.spice", "whole": "spice/array.spice"}
+LEVELS = ["spice/rowdec.spice", "spice/timing.spice", "spice/wispram.spice"]
+ARRAYS = ("bench", "whole")
+REDUCED = "cells_reduced.spice"
 
 # cells that hold real transistors in each array variant: (word, bit)
 REAL_CELLS = {
@@ -116,11 +117,17 @@ def saves(extra=()):
 
 
 def netlist_files(array):
-    """The netlists that a deck of the macro includes: the cells from signoff, then our array and levels."""
+    """The netlists that a deck of the macro includes: the cells from signoff, then our levels. The bench array
+    is the extracted one reduced to word 0 and bit 0, written into the run's folder."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise BenchError("SIGNOFF_NETLIST must be set (run under signoff)")
-    return [Path(netlist), *(ROOT / path for path in [ARRAYS[array], *LEVELS])]
+    if array == "bench":
+        import reduced
+        netlist = reduced.write(netlist, Path(os.environ.get("SIGNOFF_DIR", ".")) / REDUCED, REAL_CELLS["bench"])
+    elif array != "whole":
+        raise BenchError(f"no array variant {array}")
+    return [Path(netlist), *(ROOT / path for path in LEVELS)]
 
 
 def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
@@ -460,19 +467,8 @@ def _paths_to(netlist, parent, target):
     return paths
 
 
-def array_cells(paths, wanted):
-    """{(word, bit): instance path} of every cell in the macro, from the netlist files that a deck includes. A cell's
-    word and bit come from the word line and bit line that it connects, so the instance names are free. The array
-    must hold exactly one cell at each wanted word and bit and no other, and the cell must have its storage nodes."""
-    netlist = subcircuits(paths)
-    for name in (TOP[1], ARRAY, CELL):
-        if name not in netlist:
-            raise BenchError(f"no subcircuit {name} in {', '.join(str(path) for path in paths)}")
-    routes = _paths_to(netlist, TOP[1], ARRAY)
-    if len(routes) != 1:
-        raise BenchError(f"{TOP[1]} holds {len(routes)} instances of {ARRAY}, not one")
-    prefix = ".".join([TOP[0], *routes[0]])
-
+def _hierarchical_cells(netlist):
+    """{(word, bit): (q, qb)} of a schematic array of bitcell instances, placed by their word and bit lines."""
     ports, devices = netlist[CELL]
     inner = {node for _, nodes, _ in devices for node in nodes}
     missing = [node for node in STORAGE if node not in inner or node in ports]
@@ -480,7 +476,6 @@ def array_cells(paths, wanted):
         raise BenchError(f"subcircuit {CELL} has no inner node {', '.join(missing)}")
     if "bl" not in ports or "wl" not in ports:
         raise BenchError(f"subcircuit {CELL} has no port bl or wl")
-
     cells = {}
     for instance, nodes, child in netlist[ARRAY][1]:
         if child != CELL:
@@ -493,13 +488,62 @@ def array_cells(paths, wanted):
             raise BenchError(f"{instance} in {ARRAY} is not on a numbered bit line and word line")
         place = (int(word[1]), int(bit[1]))
         if place in cells:
-            raise BenchError(f"{instance} and {cells[place]} are both at word {place[0]}, bit {place[1]}")
-        cells[place] = f"{prefix}.{instance}"
-    if set(cells) != set(wanted):
-        absent, extra = sorted(wanted - set(cells)), sorted(set(cells) - wanted)
-        raise BenchError(f"the array lacks cells at (word, bit) {absent[:4]} and has extra ones at {extra[:4]}"
-                              if extra else f"the array lacks {len(absent)} cells, the first at (word, bit) {absent[0]}")
+            raise BenchError(f"{instance} and {cells[place][0]} are both at word {place[0]}, bit {place[1]}")
+        cells[place] = tuple(f"{instance}.{node}" for node in STORAGE)
     return cells
+
+
+def flat_cells(netlist):
+    """{(word, bit): (q, qb)} of an extracted array, from its access devices: gate on WL<word> or WL2_<word>, one
+    end on BL<bit>, the other end the storage node. Devices on a word line with no end on a bit line are loads."""
+    ports, members = netlist[ARRAY]
+    sides = {}
+    for instance, nodes, _ in members:
+        if len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        line = re.fullmatch(r"wl(\d+)|wl2_(\d+)", gate)
+        ends = [node for node in (drain, source) if re.fullmatch(r"bl\d+", node)]
+        if not line or len(ends) != 1:
+            continue
+        node = source if ends[0] == drain else drain
+        if node in ports:
+            raise BenchError(f"access device {instance} in {ARRAY} stores on port {node}")
+        place = (int(line[1] or line[2]), int(ends[0][2:]))
+        side = 0 if line[1] else 1
+        if (place, side) in sides:
+            raise BenchError(f"two access devices at word {place[0]}, bit {place[1]}: {sides[place, side]} and {node}")
+        sides[place, side] = node
+    cells = {}
+    for (place, side), node in sides.items():
+        if (place, 1 - side) not in sides:
+            raise BenchError(f"the cell at word {place[0]}, bit {place[1]} has one access device")
+        cells[place] = (sides[place, 0], sides[place, 1])
+    return cells
+
+
+def array_cells(paths, wanted):
+    """{(word, bit): (q, qb)}, the storage nodes' full names of every cell in the macro, from the netlist files that a
+    deck includes: a schematic array of bitcells or a flat extracted one. Cells are placed by the word and bit
+    lines that they connect, so names are free. The array must hold exactly one cell at each wanted place and no
+    other."""
+    netlist = subcircuits(paths)
+    for name in (TOP[1], ARRAY):
+        if name not in netlist:
+            raise BenchError(f"no subcircuit {name} in {', '.join(str(path) for path in paths)}")
+    routes = _paths_to(netlist, TOP[1], ARRAY)
+    if len(routes) != 1:
+        raise BenchError(f"{TOP[1]} holds {len(routes)} instances of {ARRAY}, not one")
+    prefix = ".".join([TOP[0], *routes[0]])
+    flat = not any(child == CELL for _, _, child in netlist[ARRAY][1])
+    if not flat and CELL not in netlist:
+        raise BenchError(f"no subcircuit {CELL} in {', '.join(str(path) for path in paths)}")
+    found = flat_cells(netlist) if flat else _hierarchical_cells(netlist)
+    if set(found) != set(wanted):
+        absent, extra = sorted(wanted - set(found)), sorted(set(found) - wanted)
+        raise BenchError(f"the array lacks cells at (word, bit) {absent[:4]} and has extra ones at {extra[:4]}"
+                         if extra else f"the array lacks {len(absent)} cells, the first at (word, bit) {absent[0]}")
+    return {place: tuple(f"{prefix}.{node}" for node in nodes) for place, nodes in found.items()}
 
 
 def preset(cells, levels, vdd):
@@ -507,20 +551,20 @@ def preset(cells, levels, vdd):
     if set(levels) != set(cells):
         raise BenchError("the background does not cover exactly the array's cells")
     high, low = f"{vdd:g}", "0"
-    return [f".ic v({cells[place]}.{STORAGE[0]})={high if levels[place] else low} "
-            f"v({cells[place]}.{STORAGE[1]})={low if levels[place] else high}" for place in sorted(cells)]
+    return [f".ic v({cells[place][0]})={high if levels[place] else low} "
+            f"v({cells[place][1]})={low if levels[place] else high}" for place in sorted(cells)]
 
 
 def cell_saves(cells):
-    return [f"v({cells[place]}.{node})" for place in sorted(cells) for node in STORAGE]
+    return [f"v({node})" for place in sorted(cells) for node in cells[place]]
 
 
 def stored(table, cells, vdd, when):
     """{(word, bit): level} that every cell holds at a time: 1 with Q over QB by more than half the supply, 0 with QB
     over Q, None for a cell caught between."""
     found = {}
-    for place, path in cells.items():
-        q, qb = (value_at(table, f"v({path}.{node})", when) for node in STORAGE)
+    for place, nodes in cells.items():
+        q, qb = (value_at(table, f"v({node})", when) for node in nodes)
         found[place] = 1 if q - qb > vdd / 2 else 0 if qb - q > vdd / 2 else None
     return found
 
@@ -529,7 +573,6 @@ def wrong_cells(table, cells, levels, vdd, when):
     """The cells that do not hold their level at a time, in order."""
     held = stored(table, cells, vdd, when)
     return sorted(place for place in cells if held[place] != levels[place])
-
 
 
 def smallest_passing(passes, codes=range(8)):

@@ -8,6 +8,25 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 
 xreference vref refen vdd 0 vref
 
+* the 16 amplifiers and the replica's dummy, sampling VREF as they do while precharge is on
+xsample0 vdd vref 0 0 q0 so0 vdd 0 senseamp
+xsample1 vdd vref 0 0 q1 so1 vdd 0 senseamp
+xsample2 vdd vref 0 0 q2 so2 vdd 0 senseamp
+xsample3 vdd vref 0 0 q3 so3 vdd 0 senseamp
+xsample4 vdd vref 0 0 q4 so4 vdd 0 senseamp
+xsample5 vdd vref 0 0 q5 so5 vdd 0 senseamp
+xsample6 vdd vref 0 0 q6 so6 vdd 0 senseamp
+xsample7 vdd vref 0 0 q7 so7 vdd 0 senseamp
+xsample8 vdd vref 0 0 q8 so8 vdd 0 senseamp
+xsample9 vdd vref 0 0 q9 so9 vdd 0 senseamp
+xsample10 vdd vref 0 0 q10 so10 vdd 0 senseamp
+xsample11 vdd vref 0 0 q11 so11 vdd 0 senseamp
+xsample12 vdd vref 0 0 q12 so12 vdd 0 senseamp
+xsample13 vdd vref 0 0 q13 so13 vdd 0 senseamp
+xsample14 vdd vref 0 0 q14 so14 vdd 0 senseamp
+xsample15 vdd vref 0 0 q15 so15 vdd 0 senseamp
+xdummy vdd vref 0 0 qd sod vdd 0 senseamp
+
 * REFEN from a supply of its own, 2 kOhm and 100 ps edges
 vrefen refen_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd})
 rrefen refen_source refen 2k

@@ -66,7 +66,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
 Review of the drawn core and the simulation budget
 --------------------------------------------------
 
-The plan's layout and simulation budget were read again after the first whole circuit had landed. Only the bitcell, the tied replica cell and the array are drawn so far, and no bench uses them, so the findings on the extracted array (DR11 and DR14) have no fix built yet.
+The plan's layout and simulation budget were read again after the first whole circuit had landed. The array and the replica column are now drawn, and every bench simulates their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -80,23 +80,23 @@ The plan's layout and simulation budget were read again after the first whole ci
    * - DR11
      - A reduced array built from the extraction leaves the removed cells' Q and QB held only by capacitors, so the operating point fails, and the load devices keep the schematic's junctions.
      - serious
-     - Not built yet: the array is not drawn.
-     - Not built yet.
+     - benches/reduced.py builds the reduced array at run time from the extracted array in the run's netlist. It finds each cell's storage nodes from its access devices (gate on WL or WL2 of a word, one end on a bit line), keeps the 31 cells of word 0 and bit 0, ties the other cells' Q to VSS and QB to VDD in every capacitor, and lumps their access devices into two off devices per bit line and one gate load per word line, each with the summed extracted junctions. It refuses a netlist whose lines do not parse, a device in two cells, a cell without its six devices or lumped devices that differ.
+     - tests/test_reduced.py: a 3 x 3 corner of the extracted array with known loads, junctions and capacitances, a garbled copy that must fail, and edited copies. The recorded run of the checkerboard on the whole and on the reduced extracted array at typical (``make reduced-check``) is in the README.
    * - DR12
      - An .ic on a name that the flat extraction renamed is ignored with a warning, so a bench starts from whatever the ramp leaves.
      - major
-     - The log screen fails a run on "IC on non-existent node". The march and checkerboard benches read every cell's .ic and probe name from the netlists that the run includes, placing each cell by its word line and bit line, and fail on a missing or doubled cell. Both check every cell's level after the ramp, before the first access, and fail when one lost its background.
-     - The log screen's test case in tests/cases; the tests of the cell names in tests/test_march.py; ``march_held_start`` (every cell of the six parts held its background) and the checkerboard's ``background_held``.
+     - The log screen fails a run on "IC on non-existent node". The march, checkerboard and sense_trip benches read every cell's .ic and probe name from the netlists that the run includes, placing each cell by its word line and bit line (the flat extraction's access devices, or the schematic's bitcell instances), and fail on a missing or doubled cell. The march and checkerboard check every cell's level after the ramp, before the first access, and fail when one lost its background. The retention deck sets the flat names (xr<w>c<b>_q) and measures every cell's level 80 ns after the ramp, so a wrong name fails its measure.
+     - The log screen's test case in tests/cases; the tests of the cell names in tests/test_march.py; ``march_held_start`` (every cell of the six parts held its background), ``retention_held_start`` and the checkerboard's ``background_held``.
    * - DR13
      - A pitch of 3.06 um along the word line breaks the poly end-cap and gate spacing rules between neighbouring cells.
      - minor
-     - The drawn bitcell runs its gates along the bit line, so no poly end cap faces the next column, and its pitch is set from the kit's rules in layout/core.tcl: 2.95 um along the word line and 2.42 um along the bit line, where the schematic's estimate took 1.6 um. The 16 x 16 array is placed with every other row mirrored. spice/array.py has not been rerun with the drawn pitch.
-     - The two cells and the array passed the kit's DRC and matched in LVS (signoff's drc and lvs, private configuration). The core configuration that runs them in CI is not built yet.
+     - The drawn bitcell runs its gates along the bit line, so no poly end cap faces the next column, and its pitch is set from the kit's rules in layout/core.tcl: 2.95 um along the word line and 2.42 um along the bit line, where the schematic's estimate took 1.6 um. The 16 x 16 array is placed with every other row mirrored. spice/array.py carries the drawn pitch and its wiring estimate, with the Metal1 straps, in its header, and the schematics it types out carry no wire loads.
+     - signoff/core.toml runs the kit's DRC, LVS and extraction on the bitcell, the tied cell, the array and the replica column in CI, with a planted layout fault that LVS must catch.
    * - DR14
      - The sample capacitor and the trip bench stay matched to the estimated bit line, while the Metal1 strap adds about 5 fF.
      - major
-     - Not built yet. The extraction of the drawn array gives about 21 fF of wiring on each bit line (BL0 20.8 fF, BL7 21.0 fF), where the schematic's estimate carries 2 to 3 fF of wire beside the cells' junctions, so the sample capacitor and the trip bench will move further than the review's case.
-     - Not built yet.
+     - The trip bench (benches/sense_trip.py) floats bit 0 of the reduced extracted array on the amplifier and prints the line's capacitance (35.1 fF at slow, 34.0 fF at fast). CSAMPLE is 31.8 fF, so the sample node carries the same load as the extracted line with its column and input. The larger samples slowed VREF after a ramp, so the reference now runs at 40 uA and vref_settle loads it with all 17 amplifiers (design notes).
+     - ``dr2_trip`` and ``dr2_read1`` on the extracted bit line at slow and fast; ``dr3_settle_ramp``, ``dr3_settle_refen`` and ``dr3_vref_error`` with the amplifiers' load.
    * - DR15
      - The budget for the drawn core did not add up, a three-part self-test leaves one part of 64 operations, and parts hidden inside one bench are not counted by signoff's -j.
      - serious

@@ -14,7 +14,7 @@ from sram import BenchError  # noqa: E402
 
 NETLIST = HERE / "cases" / "march_netlist.spice"
 WHOLE = sram.REAL_CELLS["whole"]
-SMALL = {(0, 0): "x.a", (0, 1): "x.b", (1, 0): "x.c", (1, 1): "x.d"}
+SMALL = {place: (f"x.{name}.q", f"x.{name}.qb") for place, name in {(0, 0): "a", (0, 1): "b", (1, 0): "c", (1, 1): "d"}.items()}
 VDD = 1.2
 
 
@@ -57,22 +57,18 @@ class Netlist(unittest.TestCase):
     def test_cells_from_their_lines(self):
         cells = sram.array_cells([NETLIST], WHOLE)
         self.assertEqual(len(cells), 256)
-        self.assertEqual(cells[0, 0], "xdut.xcore.xarr.xcell0")
-        self.assertEqual(cells[0, 1], "xdut.xcore.xarr.xcell37")
-        self.assertEqual(cells[1, 0], "xdut.xcore.xarr.xcell80")
-        self.assertEqual(cells[15, 15], "xdut.xcore.xarr.xcell219")
+        self.assertEqual(cells[0, 0], ("xdut.xcore.xarr.xcell0.q", "xdut.xcore.xarr.xcell0.qb"))
+        self.assertEqual(cells[0, 1], ("xdut.xcore.xarr.xcell37.q", "xdut.xcore.xarr.xcell37.qb"))
+        self.assertEqual(cells[1, 0], ("xdut.xcore.xarr.xcell80.q", "xdut.xcore.xarr.xcell80.qb"))
+        self.assertEqual(cells[15, 15], ("xdut.xcore.xarr.xcell219.q", "xdut.xcore.xarr.xcell219.qb"))
 
-    def test_the_project_netlist(self):
-        cells = sram.array_cells([HERE.parent / "build/netlist/bitcell.spice",
-                                   *(HERE.parent / path for path in [sram.ARRAYS["whole"], *sram.LEVELS])], WHOLE)
-        self.assertEqual(cells[3, 7], "xdut.xcore.xarr.xr3c7")
-
-    def test_the_bench_array(self):
-        paths = [HERE.parent / "build/netlist/bitcell.spice", *(HERE.parent / path for path in [sram.ARRAYS["bench"], *sram.LEVELS])]
-        cells = sram.array_cells(paths, sram.REAL_CELLS["bench"])
-        self.assertEqual((len(cells), cells[0, 5], cells[9, 0]), (31, "xdut.xcore.xarr.xr0c5", "xdut.xcore.xarr.xr9c0"))
+    def test_the_project_schematic(self):
+        cells = sram.array_cells([HERE.parent / "build/netlist/bitcell.spice", HERE.parent / "spice/array.spice",
+                                   *(HERE.parent / path for path in sram.LEVELS)], WHOLE)
+        self.assertEqual(cells[3, 7], ("xdut.xcore.xarr.xr3c7.q", "xdut.xcore.xarr.xr3c7.qb"))
         with self.assertRaises(BenchError):
-            sram.array_cells(paths, WHOLE)
+            sram.array_cells([HERE.parent / "build/netlist/bitcell.spice", HERE.parent / "spice/array.spice",
+                              *(HERE.parent / path for path in sram.LEVELS)], sram.REAL_CELLS["bench"])
 
     def test_initial_levels(self):
         cells = sram.array_cells([NETLIST], WHOLE)
@@ -150,7 +146,7 @@ class StoredLevels(unittest.TestCase):
             self.assertEqual(sram.wrong_cells(self.table, SMALL, levels, VDD, 500e-9), [(1, 1)])
 
     def test_missing_cell_fails(self):
-        cells = {**SMALL, (1, 1): "x.e"}
+        cells = {**SMALL, (1, 1): ("x.e.q", "x.e.qb")}
         with self.assertRaises(BenchError):
             sram.wrong_cells(self.table, cells, {place: 0 for place in cells}, VDD, 120e-9)
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {single-ended latch sense amplifier with output latch} -560 -440 0 0 0.4 0.4 {}
 T {0.8 um like the column precharge PMOS, so both inputs take the same PREB step} -560 40 0 0 0.2 0.2 {}
-T {9.8 fF: with the input gate and switch, the same load as a bit line (array, column, input), so the kick is common mode} -560 310 0 0 0.2 0.2 {}
+T {31.8 fF: with the input gate and switch, the same load as the extracted bit line with its column and input (34.6 fF at typical), so the kick is common mode} -560 310 0 0 0.2 0.2 {}
 T {1.8u/0.2u, 0.36 um2 each, for 9 mV sigma across the pair} 230 60 0 0 0.2 0.2 {}
 T {a weak tail keeps the pair saturated longer, for more gain ahead of the latch} 200 260 0 0 0.2 0.2 {}
 T {fbl and fref fall from VDD at a rate set by BL and the sample} -20 -150 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {NAND latch set by SO and sob, n 0.6u to pull qlb down fast in a read 1} 1300 
 T {drives 20 fF} 1830 -290 0 0 0.2 0.2 {}
 T {p at L=0.2u leaks a quarter of L=0.13u at fast, for two thirds of the drive} 1300 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=MSAMPLE w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -280 250 0 0 {name=CSAMPLE model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -280 250 0 0 {name=CSAMPLE model=cap_cmim w=4.55u l=4.55u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MRESETBL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MRESETREF w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MINBL w=1.8u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

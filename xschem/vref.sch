@@ -5,15 +5,16 @@ V {}
 S {}
 E {}
 T {resistor reference at 0.88 VDD} -200 -330 0 0 0.4 0.4 {}
-T {7.2 kOhm, 0.12 of 60 kOhm, 20 uA at 1.2 V} 60 -190 0 0 0.2 0.2 {}
-T {52 kOhm, 0.88 of 60 kOhm less the footer's 0.8 kOhm} 60 -40 0 0 0.2 0.2 {}
+T {3.6 kOhm, 0.12 of 30 kOhm, 40 uA at 1.2 V} 60 -190 0 0 0.2 0.2 {}
+T {26 kOhm, 0.88 of 30 kOhm less the footer's 0.4 kOhm} 60 -40 0 0 0.2 0.2 {}
 T {L=0.13u leaks least, off below 5 nA at fast} 60 100 0 0 0.2 0.2 {}
 T {capacitors in the inverse ratio of the resistors (7.3 to 1) make a compensated divider} 300 -290 0 0 0.2 0.2 {}
-T {so VREF steps with VDD and with the footer, with no RC settling} 300 -260 0 0 0.2 0.2 {}
+T {so VREF steps with VDD and with the footer} 300 -260 0 0 0.2 0.2 {}
 T {3.8 pF in all, so a read by 17 amplifiers leaves under 1 mV at the next sample} 300 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RTOP w=0.5u l=13.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOTTOM w=0.5u l=101u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 130 0 0 {name=MFOOT w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the 17 samples add 0.55 pF beside CBOTTOM, and the rest settles through the resistors in 14 ns} 300 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RTOP w=1u l=13.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOTTOM w=1u l=101u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 130 0 0 {name=MFOOT w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 250 -150 0 0 {name=CTOP model=cap_cmim w=47u l=47u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=CBOTTOM model=cap_cmim w=17.3u l=17.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 1 {name=l1 lab=VDD}

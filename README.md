@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. Only the array and the replica column are drawn so far, and no bench uses them yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is transistors on the kit's devices. The array and the replica column are drawn, and every bench simulates their extraction. The periphery is not drawn yet, so its wiring is the schematic's estimate.
 
 ## Block diagram
 
@@ -119,7 +119,11 @@ The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest 
 
 ## Layout rules
 
-The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). So far it draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The two cells and the array passed the kit's DRC with zero errors and matched in LVS (1,536 devices for the array) when signoff's drc and lvs checks were run on them from a private configuration. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. It passed DRC and LVS the same way (96 devices). The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines: a test cell of the two side by side passed DRC and LVS (1,632 devices, every word line its own net) from a private configuration. Nothing drawn is given to signoff in a configuration of its own or used by any bench yet, so every figure above still comes from the schematic. The extraction of the drawn array already shows how far the schematic's wire loads are off: about 21 fF of wiring on each bit line and 19.3 fF on the replica bit line, where the schematic carries 2 to 3 fF, and 18 fF on each word line against 9.9 fF, most of it to the WL2 track of the same row.
+The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). It draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2 at the array pitch; signoff prints 8.92 um2 for the lone cell, whose ties reach past its edges), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The single bit line reaches both access devices through a Metal1 strap across the cell. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines.
+
+signoff/core.toml signs off the four drawn cells on their own: the kit's DRC, LVS against spice/array.spice and spice/replica.spice (which spice/array.py types out, with no wire loads), extraction of capacitance, one row on the array alone (a cell reading 0 onto its extracted bit line) and one on the replica column alone (its line's fall with the code-0 load), at typical, slow and fast. Its planted fault puts one Via2 of the bitcell on the WL track, and LVS must fail.
+
+signoff/wispram.toml gives the array and the replica their layouts, so every bench of the macro simulates their extraction. The extraction puts about 21 fF of wiring on each bit line and 19.3 fF on the replica bit line, and 18 fF on each word line, most of it to the WL2 track of the same row. The hand estimate in spice/array.py's header, at the drawn pitch with the Metal1 straps, gives 18 fF for a bit line and 20 fF for a word line.
 
 ![The drawn array and, on its right, the replica column](doc/layout.png)
  The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
@@ -140,7 +144,7 @@ The array and the replica column are drawn in Magic under the kit's ordinary log
 | powerup | wake in each state of the access latch and the WE flop | dr6_idle, dr6_errors, dr6_states_set |
 | setup_hold | edges of CE, WE, A and D moved against CLK on the input flops and timing block, searched in three rounds, then a write and read on the whole macro with every edge at its limit | dr5_setup, dr5_hold |
 
-While the array is schematic, the benches hold one full row (word 0) and one full column (bit 0) as transistors and the other cells as lumped loads, so errors and swing are counted over those 31 cells, energy over the alternating writes and reads of word 0, and access over reads whose Q changes. The retention and march benches hold all 256 cells. Every .ic and probe name inside the array is read from the netlist that the run simulates, each cell placed by the word line and bit line it is wired to, and a run whose log shows an .ic on a missing node fails. The benches that set a background print how many cells held it just after the ramp, and fail when one did not.
+The checkerboard, sense, codes, power-up, setup and hold and every trim search hold one full row (word 0) and one full column (bit 0) of the extracted array as transistors, so errors and swing are counted over those 31 cells, energy over the alternating writes and reads of word 0, and access over reads whose Q changes. benches/reduced.py builds that reduced array at run time from the extracted one: it keeps every extracted capacitance and the devices of the 31 cells, picked by their terminal nets, ties the other cells' Q and QB to VSS and VDD, and lumps their access devices into two off devices on each bit line and one gate load on each word line, with their summed extracted junctions. The retention and march benches hold all 256 extracted cells. Every .ic and probe name inside the array is read from the netlist that the run simulates, each cell placed by the word line and bit line it is wired to, and a run whose log shows an .ic on a missing node fails. The benches that set a background print how many cells held it just after the ramp, and fail when one did not.
 
 ## Simulation budget
 

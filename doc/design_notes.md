@@ -95,3 +95,15 @@ We keep it. Restoring the deeper lines costs about 0.1 pJ a read, against 1.94 p
 ## Start window opened before a falling CEQ had settled
 
 The setup and hold bench's search deck showed that at slow the access latch's start window (the NAND3 of two taps of an inverter chain and CEQ) opened four gates after CLKI, 0.38 ns after CLK, while a CEQ falling from an access into an idle cycle crossed half supply only at 0.40 ns. The latch rose by 5 mV at most, so no spurious access ran, but a window that opens before its enable has settled has no margin at all, and a spurious access in an idle cycle with WE high would write D into the array. The window now opens six gates after CLKI and closes at eleven, which adds about 80 ps to every access at slow (2.08 ns in place of 2.00 ns at sf, `signoff sim` of the checkerboard, 2026-12-25). The setup and hold bench's whole-macro proof holds idle cycles with WE high and the inverse data on the pins, so a spurious access there fails it at slow and fast.
+
+## Extracted lines narrowed the trim range
+
+The first benches on the extracted array (`signoff sim` of codes at slow and sf, 2026-12-26) gave a read-0 swing at code 0 of 181.7 mV at slow and 175.7 mV at sf, where the schematic with estimated wire loads gave 256.8 and 272.8 mV, and steps of 10 to 15 mV in place of 25 to 42. Extraction put about 21 fF of wiring and larger shared junctions on every bit line, nearly three times the schematic's line, while the replica bit line, which also carries rbltrim's 21 fF base load, grew by a smaller share. The replica therefore fires relatively sooner, and each trim unit is a smaller part of the larger line. Code 0 still meets the 170 mV floor at both corners, and the procedure still has seven steps above it.
+
+## Sample capacitor matched to the estimate, not the extracted line
+
+With the extracted array in the trip bench, the floating bit line is 34.6 fF at typical (20.8 fF of extracted wiring, about 9 fF of access-device junctions, the column and the amplifier's input), while the sample node, matched to the schematic's estimate, was 12.6 fF. The PREB feedthrough then landed unevenly, and the trip point moved from -7.7 mV to -32 mV at slow and -52 mV at fast, far outside the 10 mV window of DR2. CSAMPLE is now 31.8 fF (a 4.55 um square MIM), so the sample node carries the line's load, and the trip point is -2.3 mV at slow and fast (`signoff sim` of sense_trip, 2026-12-26). Near the match the trip moves about 0.4 mV per fF, so the 10 % swing of the MIM against the extracted wiring at the capacitor corners costs about 1.3 mV.
+
+## Larger samples left VREF short after a ramp
+
+The 17 larger sample capacitors put 0.55 pF on VREF beside CBOTTOM, where the compensated divider had assumed 0.2 pF or less, so after a supply ramp VREF stepped to 0.77 VDD and settled through the 6.3 kOhm tap with a 27 ns time constant. 100 ns after a 20 ns ramp at slow it still sat 4.4 mV low, and the vref_settle bench held the reference alone, so it could not see this. Matching the capacitors again would take a 7.3 pF CTOP, larger than the array, so the divider now runs at 40 uA from resistors of twice the width, with the same ratio, which halves the time constant to 14 ns. It costs 0.24 pJ a cycle. vref_settle now loads VREF with all 17 amplifiers sampling.

@@ -7,7 +7,7 @@ E {}
 T {replica bit-line load and trim: a fixed load, and binary-weighted loads switched onto RBL by TRIM[2:0]} 0 -560 0 0 0.4 0.4 {}
 T {Transmission gates pass RBL from VDD down to the trip level: a PMOS alone cuts off near the trip, an NMOS near VDD} 0 -520 0 0 0.25 0.25 {}
 T {switch widths scale with their load, so each unit sees the same RC} 0 -490 0 0 0.25 0.25 {}
-T {fixed load: sets code 0, about 21 fF} 1020 -200 0 0 0.2 0.2 {}
+T {fixed load: sets code 0, about 28 fF, which puts code 0 near 200 mV at fs on the extracted lines} 1020 -200 0 0 0.2 0.2 {}
 T {one unit: the smallest MIM, about 2.1 fF} 170 -200 0 0 0.2 0.2 {}
 T {two units} 470 -200 0 0 0.2 0.2 {}
 T {four units} 770 -200 0 0 0.2 0.2 {}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 720 -270 0 1 {name=l62 lab=load2}
 C {sg13g2_pr/cap_cmim.sym} 720 -170 0 0 {name=C2 model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -200 0 1 {name=l17 lab=load2}
 C {lab_pin.sym} 720 -140 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 -170 0 0 {name=CBASE model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -170 0 0 {name=CBASE model=cap_cmim w=4.35e-6 l=4.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -200 0 1 {name=l63 lab=RBL}
 C {lab_pin.sym} 1000 -140 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MP0 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -98,7 +98,7 @@ The setup and hold bench's search deck showed that at slow the access latch's st
 
 ## Extracted lines narrowed the trim range
 
-The first benches on the extracted array (`signoff sim` of codes at slow and sf, 2026-12-26) gave a read-0 swing at code 0 of 181.7 mV at slow and 175.7 mV at sf, where the schematic with estimated wire loads gave 256.8 and 272.8 mV, and steps of 10 to 15 mV in place of 25 to 42. Extraction put about 21 fF of wiring and larger shared junctions on every bit line, nearly three times the schematic's line, while the replica bit line, which also carries rbltrim's 21 fF base load, grew by a smaller share. The replica therefore fires relatively sooner, and each trim unit is a smaller part of the larger line. Code 0 still meets the 170 mV floor at both corners, and the procedure still has seven steps above it.
+The first benches on the extracted array (`signoff sim` of codes at slow and sf, 2026-12-26) gave a read-0 swing at code 0 of 181.7 mV at slow and 175.7 mV at sf, where the schematic with estimated wire loads gave 256.8 and 272.8 mV, and steps of 10 to 15 mV in place of 25 to 42. Extraction put about 21 fF of wiring and larger shared junctions on every bit line, nearly three times the schematic's line, while the replica bit line, which also carries rbltrim's 21 fF base load, grew by a smaller share. The replica therefore fires relatively sooner, and each trim unit is a smaller part of the larger line. Code 0 still met the 170 mV floor at both corners, but at fs it gave 147.8 mV and code 1 only 159.3 mV, which the procedure would choose there, 9 mV above swing_low. rbltrim's base MIM went from 21 fF to 28 fF (3.7 um to 4.35 um square). Code 0 now reads 223 mV at slow, 212 mV at sf and 183 mV at fs, code 1 214 mV at typical and 225 mV at fast, with steps of 10 to 15 mV (`signoff sim` of codes at the five corners, 2026-12-26). The replica now falls to half supply 250 ps after RWL at slow, so the drawn core's replica_fall row misses the timing budget's 200 ps from WL to SAE; the cell itself needs 172 ps for 150 mV there, so that budget line and DR4's floor cannot both hold on the extracted lines.
 
 ## Sample capacitor matched to the estimate, not the extracted line
 

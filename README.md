@@ -83,11 +83,11 @@ The tests (the bench measurements against known answers, and the self-test contr
 
     make test
 
-The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
+The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`; the drawn core has its own, `signoff run signoff/core.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
-Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md.
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), and `make layout` draws the core into build/layout.
 
-Other tools used as installed on the machine: xschem (netlists), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check), Python 3 with its standard library only.
+Other tools used as installed on the machine: xschem (netlists), Magic (the drawn core), KLayout (its picture), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check), Python 3 with its standard library only.
 
 ## Ports
 
@@ -113,7 +113,7 @@ A read raises the selected WL and, two gate delays earlier, the replica word lin
 
 A write runs two phases from the same edge, timed by a delay line of starved-inverter stages that reset at once when the access ends. In phase 1 WL is high and the columns writing 0 pull their bit lines low. The bit lines are then precharged again, and in phase 2 WL2 is high and the columns writing 1 pull low, so those cells take Q = 1. Every state that holds a word line also ends at its own tap of the delay line, so no state waits on the replica.
 
-The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The reference is a resistor divider with a footer switch.
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The reference is a resistor divider of 30 kOhm (40 uA at 1.2 V) with a footer switch, bypassed by MIM capacitors in the resistors' inverse ratio so that it follows a supply ramp at once.
 
 The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest code that reads a checkerboard and its inverse on the full row at both, and adds one code of guard, saturating at 7 with a no-guard flag. A procedure that finds no code fails its bench. The benches run it by bisection, one ngspice run per code.
 
@@ -136,13 +136,15 @@ signoff/wispram.toml gives the array and the replica their layouts, so every ben
 | sense | per mismatch sample, its own trim procedure, then a checkerboard and its inverse on word 0 | function_mismatch |
 | march | trim procedure, then the self-test's March C- with the row-checkerboard background on the whole array through d_cosim, one element a part, the parts side by side, each from the background that the elements before it leave (set with .ic) to a check of every cell's level at its end | march_typ, march_parts, march_held_start |
 | write_margin | the bitcell alone, DC, both sides | write_margin |
-| retention | whole array and periphery in standby, current by block from separate supplies | retention, retention_stretch, retention_array, retention_replica, retention_periphery, retention_reference |
+| retention | whole extracted array and periphery in standby, current by block from separate supplies, every cell's level checked after the ramp | retention, retention_stretch, retention_array, retention_replica, retention_periphery, retention_reference, retention_held_start |
 | codes | read-0 swing at all eight codes | dr4_code0, dr4_step, dr4_monotonic, dr1_release_code0 |
-| sense_trip | amplifier with the real reference and a floating bit line | dr2_trip, dr2_read1 |
-| vref_settle | reference after a supply ramp and after REFEN | dr3_settle_ramp, dr3_settle_refen |
+| sense_trip | amplifier with the real reference on bit 0 of the reduced extracted array, floating, its level set by a current pulse and searched by halving | dr2_trip, dr2_read1 |
+| vref_settle | reference with all 17 amplifiers sampling it, after a supply ramp and after REFEN | dr3_settle_ramp, dr3_settle_refen |
 | trim_start | trim procedure started 100 ns and 300 ns after the ramp | dr3_same_code |
 | powerup | wake in each state of the access latch and the WE flop | dr6_idle, dr6_errors, dr6_states_set |
 | setup_hold | edges of CE, WE, A and D moved against CLK on the input flops and timing block, searched in three rounds, then a write and read on the whole macro with every edge at its limit | dr5_setup, dr5_hold |
+| array (signoff/core.toml) | the extracted array alone: cell r0c0 reads 0 onto floating BL0 behind an ideal WL0 edge | array_read |
+| replica (signoff/core.toml) | the extracted replica column alone with the code-0 base MIM, RBL floating, RWL raised | replica_fall |
 
 The checkerboard, sense, codes, power-up, setup and hold and every trim search hold one full row (word 0) and one full column (bit 0) of the extracted array as transistors, so errors and swing are counted over those 31 cells, energy over the alternating writes and reads of word 0, and access over reads whose Q changes. benches/reduced.py builds that reduced array at run time from the extracted one: it keeps every extracted capacitance and the devices of the 31 cells, picked by their terminal nets, ties the other cells' Q and QB to VSS and VDD, and lumps their access devices into two off devices on each bit line and one gate load on each word line, with their summed extracted junctions. The retention and march benches hold all 256 extracted cells. Every .ic and probe name inside the array is read from the netlist that the run simulates, each cell placed by the word line and bit line it is wired to, and a run whose log shows an .ic on a missing node fails. The benches that set a background print how many cells held it just after the ramp, and fail when one did not.
 

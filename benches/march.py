@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -122,14 +121,6 @@ def nibble(table, when, vdd):
     return sum(int(sram.value_at(table, f"v(rep{bit})", when) > vdd / 2) << bit for bit in range(4))
 
 
-def cpu_seconds(log):
-    """A run's user CPU time from its log: rusage calls it elapsed, but it is getrusage's user time."""
-    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.]+)", log)
-    if not found:
-        raise sram.BenchError("the log holds no rusage time")
-    return float(found[-1])
-
-
 def run_part(folder, element, code, vdd, temp, cells):
     """One element alone from its background; its controller's counts and the cells at the start and at the end."""
     run = Path(folder)
@@ -165,7 +156,7 @@ def run_part(folder, element, code, vdd, temp, cells):
         "cycles": counted,
         "held_start": len(cells) - len(start),
         "wrong_end": end,
-        "cpu": cpu_seconds((run / "march.log").read_text()),
+        "cpu": sram.cpu_seconds((run / "march.log").read_text()),
         "wall": wall,
     }
 

@@ -262,7 +262,7 @@ def main():
 
     trip_a, monotonic_a = search.trip("a")
     trip_b, monotonic_b = search.trip("b")
-    cpu = sum(cpu_seconds(path) for path in runs)
+    cpu = sum(sram.cpu_seconds(Path(path).read_text()) for path in runs)
     print(f"# {len(runs)} runs, {cpu:.1f} s of ngspice CPU")
     sram.report({
         "trip_mv": 1000 * (trip_a + trip_b) / 2,
@@ -279,14 +279,6 @@ def main():
         "read1_ok": read1_ok,
         "vref_ratio": reference / supply,
     })
-
-
-def cpu_seconds(path):
-    """A run's user CPU time from the rusage lines of its log."""
-    for line in reversed(Path(path).read_text().splitlines()):
-        if line.startswith("Total elapsed time (seconds) ="):
-            return float(line.split("=")[1])
-    raise BenchError(f"{path} holds no rusage time")
 
 
 if __name__ == "__main__":

@@ -177,6 +177,14 @@ def run(text, folder, name, minutes=120):
     return read_table(table)
 
 
+def cpu_seconds(log):
+    """A run's user CPU time from its log: rusage calls it elapsed, but it is getrusage's user time."""
+    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.]+)", log)
+    if not found:
+        raise BenchError("the log holds no rusage time")
+    return float(found[-1])
+
+
 def log_problems(log):
     """The lines of an ngspice log that make its run worthless: an error, a stalled or aborted transient, a singular
     matrix, an operating point that failed and fell back to a transient one, which leaves latches metastable, or an

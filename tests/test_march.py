@@ -161,11 +161,11 @@ class StoredLevels(unittest.TestCase):
 
 class Rusage(unittest.TestCase):
     def test_cpu_seconds(self):
-        self.assertEqual(march.cpu_seconds((HERE / "cases" / "march_rusage.log").read_text()), 1093.412)
+        self.assertEqual(sram.cpu_seconds((HERE / "cases" / "march_rusage.log").read_text()), 1093.412)
 
     def test_no_rusage_fails(self):
         with self.assertRaises(BenchError):
-            march.cpu_seconds((HERE / "cases" / "ngspice_clean.log").read_text())
+            sram.cpu_seconds((HERE / "cases" / "ngspice_clean.log").read_text())
 
 
 if __name__ == "__main__":

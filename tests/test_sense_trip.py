@@ -13,7 +13,6 @@ from sense_trip import STEP  # noqa: E402
 from sram import BenchError  # noqa: E402
 
 CASE = HERE / "cases" / "reduced_array.spice"
-RUSAGE = HERE / "cases" / "march_rusage.log"
 BIT0 = {(0, 0), (1, 0), (2, 0)}
 
 
@@ -141,18 +140,6 @@ class Deck(unittest.TestCase):
         self.assertIn(".ic v(xarray.xr2c0_q)=0 v(xarray.xr2c0_qb)=1.2", lines)
         self.assertIn("xsense bl0 vref preb sae q so vdd 0 senseamp", lines)
         self.assertIn("xcolumn bl0 preb 0 0 0 0 vdd 0 column", lines)
-
-
-class Rusage(unittest.TestCase):
-    def test_cpu_seconds(self):
-        self.assertEqual(sense_trip.cpu_seconds(RUSAGE), 1093.412)
-
-    def test_no_rusage(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".log") as log:
-            log.write("Circuit: * trip\n")
-            log.flush()
-            with self.assertRaisesRegex(BenchError, "no rusage time"):
-                sense_trip.cpu_seconds(log.name)
 
 
 if __name__ == "__main__":

@@ -81,7 +81,7 @@ The plan's layout and simulation budget were read again after the first whole ci
      - A reduced array built from the extraction leaves the removed cells' Q and QB held only by capacitors, so the operating point fails, and the load devices keep the schematic's junctions.
      - serious
      - benches/reduced.py builds the reduced array at run time from the extracted array in the run's netlist. It finds each cell's storage nodes from its access devices (gate on WL or WL2 of a word, one end on a bit line), keeps the 31 cells of word 0 and bit 0, ties the other cells' Q to VSS and QB to VDD in every capacitor, and lumps their access devices into two off devices per bit line and one gate load per word line, each with the summed extracted junctions. It refuses a netlist whose lines do not parse, a device in two cells, a cell without its six devices or lumped devices that differ.
-     - tests/test_reduced.py: a 3 x 3 corner of the extracted array with known loads, junctions and capacitances, a garbled copy that must fail, and edited copies. The recorded run of the checkerboard on the whole and on the reduced extracted array at typical (``make reduced-check``) is in the README.
+     - tests/test_reduced.py: a 3 x 3 corner of the extracted array with known loads, junctions and capacitances, a garbled copy that must fail, and edited copies. The recorded run, ``make reduced-check`` on 2026-12-26 on the circuits of commit 395d321: the checkerboard at typical on the whole extracted array and on the reduced one, both at code 1 with 0 errors, gave an access of 1.7379 and 1.7365 ns (-0.1 %), a read-0 swing of 214.5 to 218.6 mV and 209.3 to 217.4 mV (-2.4 % and -0.6 %, over the same reads of word 0 and bit 0) and 3.217 pJ for both. No log of either shows a singular matrix or a fallback to a transient operating point. The whole array's main run took 2,077 s of CPU, the reduced one's 1,171 s.
    * - DR12
      - An .ic on a name that the flat extraction renamed is ignored with a warning, so a bench starts from whatever the ramp leaves.
      - major

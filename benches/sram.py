@@ -130,8 +130,11 @@ def netlist_files(array):
     return [Path(netlist), *(ROOT / path for path in LEVELS)]
 
 
-def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
-    """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus."""
+def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=(),
+         uic=False):
+    """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus. With uic the
+    transient starts from the .ic levels and every other node at 0 V, with no operating point: the state of a
+    circuit whose supply is still at 0 V."""
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise BenchError("SIGNOFF_HEADER must be set (run under signoff)")
@@ -147,7 +150,7 @@ def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(),
         stimulus(ops, vdd, trim, start),
         *extra,
         ".save " + " ".join(names),
-        f".tran 200p {ps(stop)}",
+        f".tran 200p {ps(stop)}" + (" uic" if uic else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -107,3 +107,7 @@ With the extracted array in the trip bench, the floating bit line is 34.6 fF at 
 ## Larger samples left VREF short after a ramp
 
 The 17 larger sample capacitors put 0.55 pF on VREF beside CBOTTOM, where the compensated divider had assumed 0.2 pF or less, so after a supply ramp VREF stepped to 0.77 VDD and settled through the 6.3 kOhm tap with a 27 ns time constant. 100 ns after a 20 ns ramp at slow it still sat 4.4 mV low, and the vref_settle bench held the reference alone, so it could not see this. Matching the capacitors again would take a 7.3 pF CTOP, larger than the array, so the divider now runs at 40 uA from resistors of twice the width, with the same ratio, which halves the time constant to 14 ns. It costs 0.24 pJ a cycle. vref_settle now loads VREF with all 17 amplifiers sampling.
+
+## The power-up bench's operating point failed on the extracted array
+
+In the CI run at commit 123b561 (2026-12-26) the power-up bench at slow stopped in its first state: the operating point that its .ic lines force while the supply is still at 0 V failed gmin and source stepping under the sparse solver on the extracted array, fell back to a transient operating point, and the log screen fails any run that does. A run whose supply starts at 0 V has no operating point to find: every node but the forced latch levels sits at 0 V. The power-up decks now start the transient from the .ic levels with every other node at 0 V (uic) and no operating point, under KLU like the other benches. The bench met its three rows at slow with each of the four states set (`signoff sim` of powerup at slow, 2026-12-26), in 4.6 minutes of CPU where the failed first state alone had taken 6.9.

@@ -50,7 +50,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR8
      - The benches overrun CI's time and the default run limit.
      - major
-     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure tries code 0 first, then bisects. Every bench runs ngspice's KLU solver (the power-up decks excepted), the self-test runs in parts (DR15) at a 1 ns step ceiling, and the checkerboard's sequence is cut to 51 cycles.
+     - One 10-cycle run of the whole array at typical was timed first, and every bench is budgeted in cycles from it. The trim procedure tries code 0 first, then bisects. Every bench runs ngspice's KLU solver, the self-test runs in parts (DR15) at a 1 ns step ceiling, and the checkerboard's sequence is cut to 51 cycles.
      - The simulation budget in the README, with the CPU time of each bench in one full sign-off run.
    * - DR9
      - With one full row and one full column as transistors, the other words read 1 whatever was written.
@@ -101,7 +101,7 @@ The plan's layout and simulation budget were read again after the first whole ci
      - The budget for the drawn core did not add up, a three-part self-test leaves one part of 64 operations, and parts hidden inside one bench are not counted by signoff's -j.
      - serious
      - The self-test controller takes a first and a last element, and the march bench runs one part per March element (16 or 32 operations), each its own ngspice process from an .ic background to a check of every cell. CI runs half the cores' worth of parts at once and sets signoff's -j so that the parts and the other benches together never exceed the cores. The checkerboard's sequence is 51 cycles in place of 64.
-     - The CPU time of every bench and the wall time of the CI run in the README's simulation budget; ``march_parts`` (all six parts ran to their end).
+     - The CPU time of every bench and the wall time of the CI run in the README's simulation budget (the CI run of 425f7f2: 47.8 minutes of wall time on 8 cores, about 285 core-minutes, no ngspice process over 16.5 minutes); ``march_parts`` (all six parts ran to their end).
 
 Second reading of the plan
 --------------------------

@@ -27,51 +27,61 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads; nothing is extracted yet. All of them, every row at every corner, are those of one run: `.ci/run` on a clean clone of commit 299721a on 2026-12-25 and 26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN with every unmet row in signoff/pending. An earlier CI run of 13c05ee, whose circuits and benches are the same, printed the same figures. The commits after 299721a change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged. The trim procedure chose code 1 at every corner and in every mismatch sample (code 0 passed at -40 C and 105 C everywhere).
+All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 425f7f2 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for both configurations with every unmet row in signoff/pending. The commits after 425f7f2 change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
-| Row | Limit | typ | slow | fast | sf | fs | Status |
-|---|---|---|---|---|---|---|---|
-| march_typ: March C- fails, whole array | at most 0 | 0 (166 cycles in six parts) | - | - | - | - | met |
-| function_typ: checkerboard errors | at most 0 | 0 | - | - | - | - | met |
-| function: checkerboard errors (over 31 real cells) | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.627) | 2.601 | (1.190) | (2.079) | (2.088) | met, stretch met |
-| swing_low: smallest read-0 swing, mV | at least 150 | 244.6 | 274.4 | 282.5 | 286.3 | 220.3 | met |
-| swing_high: largest read-0 swing, mV | at most 450 | 273.2 | 297.8 | 315.8 | 309.0 | 246.0 | met |
-| energy per access, pJ | at most 4 | 2.492 | (1.950) | (3.232) | (1.998) | (2.024) | met |
-| function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | met |
-| write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 167.6 | - | - | - | met |
-| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.465 | - | - | met, stretch missed |
-| model_agreement, bist_bench, bist_reset, flow rows | | | | | | | not built yet (pending) |
+Each figure is marked extracted or schematic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 
-Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The same bench prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (41, 26, 72, 38 and 35 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (325, 530, 235, 426 and 406 ps). The design notes explain why the word line is left open that long.
+| Row | Limit | typ | slow | fast | sf | fs | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| march_typ: March C- fails, whole array | at most 0 | 0 (166 cycles in six parts) | - | - | - | - | extracted | met |
+| function_typ: checkerboard errors | at most 0 | 0 | - | - | - | - | extracted | met |
+| function: checkerboard errors (over 31 real cells) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.737) | 2.801 | (1.268) | (2.228) | (2.229) | extracted | met, stretch met |
+| swing_low: smallest read-0 swing, mV | at least 150 | 209.3 | 234.4 | 220.3 | 220.7 | 190.1 | extracted | met |
+| swing_high: largest read-0 swing, mV | at most 450 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | extracted | met |
+| energy per access, pJ | at most 4 | 3.216 | (2.465) | (4.159) | (2.540) | (2.626) | extracted | met |
+| function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | extracted | met |
+| write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 262.7 | - | - | - | schematic | met |
+| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.467 | - | - | extracted | met, stretch missed |
+| model_agreement, bist_bench, bist_reset, flow rows | | | | | | | | not built yet (pending) |
 
-The design review's rows and our own, from the same run:
+Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The energy at fast (4.16 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the schematic's estimate. The smallest swing of a mismatch sample was 160.8 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (473, 469, 529, 485 and 400 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (342, 496, 250, 420 and 428 ps). While the word line stays open after SAE, a read-0 line falls a further 370 to 560 mV below its level at SAE, but on the extracted lines it ends near 0.4 to 0.53 V, where the schematic's lighter lines fell to 26 to 72 mV.
+
+The drawn core's own sign-off (signoff/core.toml) in the same run: DRC with no error, LVS matched and extraction for the bitcell, the tied cell, the array and the replica column, and its planted fault caught by LVS. Areas as drawn: array 1,893 um2, replica column 199.9 um2, bitcell 8.92 um2 alone.
+
+| Row | Limit | typ | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| array_read: BL0 falls 150 mV after WL0, ps | at most 200 | 101.0 | 171.6 | 73.7 | extracted | met |
+| replica_fall: RBL falls to half supply after RWL, code 0, ps | at most 200 | 151.1 | 250.1 | 112.6 | extracted | missed (pending) |
+
+The design review's rows and our own, from the same run, all on the extracted array and replica column except where a bench holds no array (dr3_settle_ramp, dr3_settle_refen):
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | march_parts, parts run to their end | at least 6 | 6 | - | - | - | - | met |
 | march_held_start, cells holding the background | at least 1536 | 1536 | - | - | - | - | met |
-| dr1_release, ps | at least 50 | 514 | 678 | 384 | 556 | 656 | met |
-| dr1_release_code0, ps | at least 50 | 522 | 706 | 387 | 575 | 667 | met |
-| dr2_trip, mV | -10 to 10 | - | -7.71 | -7.57 | - | - | met |
+| retention_held_start, cells holding their level | at least 256 | - | - | 256 | - | - | met |
+| dr1_release, ps | at least 50 | 474 | 458 | 383 | 396 | 655 | met |
+| dr1_release_code0, ps | at least 50 | 482 | 479 | 386 | 410 | 662 | met |
+| dr2_trip, mV | -10 to 10 | - | -2.34 | -2.27 | - | - | met |
 | dr2_read1 | at least 1 | - | - | 1 | - | - | met |
-| dr3_vref_error, mV | at most 2 | 0.110 | 0.303 | 0.028 | 0.102 | 0.120 | met |
-| dr3_settle_ramp, ns | at most 100 | - | 0 | - | - | - | met |
-| dr3_settle_refen, ns | at most 100 | - | 17.9 | - | - | - | met |
+| dr3_vref_error, mV | at most 2 | 0.020 | 0.017 | 0.014 | 0.028 | 0.016 | met |
+| dr3_settle_ramp, ns | at most 100 | - | 11.4 | - | - | - | met |
+| dr3_settle_refen, ns | at most 100 | - | 49.8 | - | - | - | met |
 | dr3_same_code, codes | at most 0 | - | 0 | - | - | - | met |
-| dr4_code0, mV | at least 170 | - | 256.8 | - | 272.8 | - | met |
-| dr4_step, mV | at most 50 | 40.7 | 37.9 | 42.4 | 35.0 | 36.8 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 28.4 | 28.7 | 28.1 | 25.7 | 25.4 | met |
-| dr4_swing_at_code, mV | at most 400 | 273.2 | 297.8 | 315.8 | 309.0 | 246.0 | met |
+| dr4_code0, mV | at least 170 | - | 223.5 | - | 211.9 | - | met |
+| dr4_step, mV | at most 50 | 14.8 | 14.9 | 14.8 | 13.4 | 14.0 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 10.9 | 11.9 | 11.1 | 10.1 | 10.2 | met |
+| dr4_swing_at_code, mV | at most 400 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | met |
 | dr5_setup, ns | at most 1 | - | -0.034 | -0.015 | - | - | met |
 | dr5_hold, ns | at most 1 | - | 0.133 | 0.073 | - | - | met |
 | dr6_idle, dr6_errors, dr6_states_set | at most 0 | - | 0, 0, 0 | 0, 0, 0 | - | - | met |
-| retention_array, uA | at most 2 | - | - | 0.479 | - | - | met |
+| retention_array, uA | at most 2 | - | - | 0.477 | - | - | met |
 | retention_replica, uA | at most 0.2 | - | - | 0.030 | - | - | met |
 | retention_periphery, uA | at most 1.5 | - | - | 1.943 | - | - | missed (pending) |
-| retention_reference, uA | at most 0.05 | - | - | 0.013 | - | - | met |
+| retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
-The planted fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
+The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
 
@@ -152,21 +162,22 @@ The checkerboard, sense, codes, power-up, setup and hold and every trim search h
 
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
-CPU time of each bench in the CI run of commit 299721a (ngspice's own elapsed time of every run, summed over each run's folder; the two sense_trip runs print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
+CPU time of each bench in the CI run of commit 425f7f2 that the results come from (ngspice's own elapsed time of every run, summed over each run's folder; vref_settle and the drawn core's decks print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
 
 | Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
 |---|---|---|---|---|
-| march (trim at two temperatures, then six parts) | 8 | 81.7 | 16.0 | 100 (longest part 20) |
-| checkerboard, five corners, with trim runs | 15 | 94.6 | 16.6 | 90 |
-| sense, ten samples, with trim runs | 30 | 52.2 | 1.9 | 70 |
-| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 60 | 51.8 | 4.7 | 50 |
-| setup_hold, slow and fast | 8 | 13.8 | 2.7 | 20 |
-| model bench, drawn core's rows, logic flow | | not built yet | | 45 |
-| all benches | 121 | about 294 | 16.6 | 375 (cap 380) |
+| march (trim at two temperatures, then six parts) | 8 | 85.5 | 16.5 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 95.1 | 16.1 | 90 |
+| sense, ten samples, with trim runs | 30 | 51.0 | 2.0 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 75 | 38.7 | 3.5 | 50 |
+| setup_hold, slow and fast | 8 | 13.8 | 2.8 | 20 |
+| drawn core's rows (signoff/core.toml), three corners | 6 | 0.6 | 0.2 | 20, with the logic flow (not built yet) |
+| model bench, five corners | | not built yet | | 25 |
+| all benches | 142 | about 285 | 16.5 | 375 (cap 380) |
 
-The sign-off took 57.8 minutes of wall time (3,470 s) and the whole of CI 58.3 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.6 minutes, against 30. The run of 13c05ee took 59 minutes. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 26.9 minutes: its trim (4 minutes), then four 32-operation parts side by side (16 minutes), then the two 16-operation parts. The other benches shared the other four slots, and the power-up bench at slow, whose four states run one after another for 18.3 minutes, started late and ended last. The checkerboard's slow main run is the longest single process.
+The checkerboard runs 5 core-minutes over its line, on the extracted array's heavier lines, and the whole stays 90 core-minutes inside the plan. The sign-off of signoff/wispram.toml took 46.9 minutes of wall time (2,816 s), that of signoff/core.toml 20 s, and the whole of CI 47.8 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.5 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 28.4 minutes: its trim (4 minutes), then four 32-operation parts side by side (16.5 minutes), then the two 16-operation parts (8 minutes). The checkerboard at five corners ran first beside it, then the mismatch samples, and the setup and hold bench and trim_start at slow ended last. The power-up bench, which starts from the forced latch states with no operating point, took 9.7 core-minutes at both corners.
 
-A 2-core machine cannot fit CI's 120 minutes: about 294 core-minutes on two cores is nearly two and a half hours before the model, the drawn core and the logic flow are added. Only the 8-core machine has been run.
+A 2-core machine cannot fit CI's 120 minutes: about 285 core-minutes on two cores is about two and a half hours before the model and the logic flow are added. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
 
 ## Repository
 

@@ -92,6 +92,8 @@ The slow checkerboard's waveforms showed the selected word line above half suppl
 
 We keep it. Restoring the deeper lines costs about 0.1 pJ a read, against 1.94 pJ per access at slow and 2.48 pJ at typical, well inside the 4 pJ limit. The read-0 cell is disturbed most while its line is still high, so the deeper discharge adds no read stress. Ending the word line sooner means taking its end from the replica trip ahead of the SAE driver, which saves only two of the four gates, or closing it before SAE, which stops the line's fall while the integrating amplifier is still resolving (about 520 ps at slow). That slows the slowest real amplifier against the dummy that restarts precharge and eats into the release margin of DR1 (679 ps at slow), and a close that races SAE at the fast corner would cut the swing that the trim procedure set.
 
+On the extracted array the bit lines carry about three times the schematic's load, and the lowest read-0 level of a read is 400 to 529 mV at the five corners, with the word line falling 250 to 496 ps after SAE (CI run of 425f7f2, 2026-12-26), so the open word line now costs far less than on the schematic.
+
 ## Start window opened before a falling CEQ had settled
 
 The setup and hold bench's search deck showed that at slow the access latch's start window (the NAND3 of two taps of an inverter chain and CEQ) opened four gates after CLKI, 0.38 ns after CLK, while a CEQ falling from an access into an idle cycle crossed half supply only at 0.40 ns. The latch rose by 5 mV at most, so no spurious access ran, but a window that opens before its enable has settled has no margin at all, and a spurious access in an idle cycle with WE high would write D into the array. The window now opens six gates after CLKI and closes at eleven, which adds about 80 ps to every access at slow (2.08 ns in place of 2.00 ns at sf, `signoff sim` of the checkerboard, 2026-12-25). The setup and hold bench's whole-macro proof holds idle cycles with WE high and the inverse data on the pins, so a spurious access there fails it at slow and fast.
@@ -110,4 +112,4 @@ The 17 larger sample capacitors put 0.55 pF on VREF beside CBOTTOM, where the co
 
 ## The power-up bench's operating point failed on the extracted array
 
-In the CI run at commit 123b561 (2026-12-26) the power-up bench at slow stopped in its first state: the operating point that its .ic lines force while the supply is still at 0 V failed gmin and source stepping under the sparse solver on the extracted array, fell back to a transient operating point, and the log screen fails any run that does. A run whose supply starts at 0 V has no operating point to find: every node but the forced latch levels sits at 0 V. The power-up decks now start the transient from the .ic levels with every other node at 0 V (uic) and no operating point, under KLU like the other benches. The bench met its three rows at slow with each of the four states set (`signoff sim` of powerup at slow, 2026-12-26), in 4.6 minutes of CPU where the failed first state alone had taken 6.9.
+In the CI run at commit 123b561 (2026-12-26) the power-up bench at slow stopped in its first state: the operating point that its .ic lines force while the supply is still at 0 V failed gmin and source stepping under the sparse solver on the extracted array, fell back to a transient operating point, and the log screen fails any run that does. A run whose supply starts at 0 V has no operating point to find: every node but the forced latch levels sits at 0 V. The power-up decks now start the transient from the .ic levels with every other node at 0 V (uic) and no operating point, under KLU like the other benches. The bench met its three rows at slow with each of the four states set (`signoff sim` of powerup at slow, 2026-12-26), in 4.6 minutes of CPU where the failed first state alone had taken 6.9, and at slow and fast in the CI run of 425f7f2.

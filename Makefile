@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -51,6 +51,10 @@ layout:
 # doc/layout.png, a generated picture of the drawn core, committed beside its script
 layout-png: layout
 	klayout -zz -r doc/layout_png.py
+
+# doc/bitcell.png, doc/senseamp.png and doc/dff.png, generated from the schematics and committed
+schematic-png:
+	$(PYTHON) doc/schematic_png.py --rcfile $(XSCHEMRC) bitcell senseamp dff
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

@@ -4,20 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {inverter, unit drive} 0 -240 0 0 0.4 0.4 {}
-T {p twice n: equal rise and fall} 150 -120 0 0 0.2 0.2 {}
-T {smallest n with contacted drain} 150 80 0 0 0.2 0.2 {}
+T {inverter, unit drive} -40 -300 0 0 0.4 0.4 {}
+T {p twice n: equal rise and fall} 200 -125 0 0 0.2 0.2 {}
+T {smallest n with contacted drain} 200 75 0 0 0.2 0.2 {}
+N 120 -200 120 -130 {}
+N 120 -130 120 -100 {}
+N 120 100 120 130 {}
+N 120 130 120 200 {}
+N 80 -100 80 100 {}
+N 120 -70 120 70 {}
+N -40 0 80 0 {}
+N 120 0 260 0 {}
+N -40 -200 260 -200 {}
+N -40 200 260 200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -100 0 0 {name=l1 lab=A}
-C {lab_pin.sym} 80 100 0 0 {name=l2 lab=A}
-C {lab_pin.sym} 120 -130 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDD}
-C {lab_pin.sym} 120 -70 0 1 {name=l5 lab=Y}
-C {lab_pin.sym} 120 70 0 1 {name=l6 lab=Y}
-C {lab_pin.sym} 120 100 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 120 130 0 1 {name=l8 lab=VSS}
-C {ipin.sym} -100 -20 0 0 {name=p1 lab=A}
-C {opin.sym} 300 -20 0 0 {name=p2 lab=Y}
-C {iopin.sym} 300 -60 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 300 20 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -40 0 0 0 {name=p1 lab=A}
+C {opin.sym} 260 0 0 0 {name=p2 lab=Y}
+C {iopin.sym} -40 -200 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -40 200 0 1 {name=p4 lab=VSS}

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -55,6 +55,14 @@ layout-png: layout
 # doc/bitcell.png, doc/senseamp.png and doc/dff.png, generated from the schematics and committed
 schematic-png:
 	$(PYTHON) doc/schematic_png.py --rcfile $(XSCHEMRC) bitcell senseamp dff
+
+# the self-test controller through the kit's OpenROAD flow at slow and fast, into build/flow
+flow:
+	flow/run.sh march
+
+# the flip-flop store that the macro replaces, through the same flow
+flow-ffstore:
+	flow/run.sh ffstore
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

@@ -36,7 +36,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
      - The self-test and the benches launch inputs on the sampling edge, so address, data and WE can split between two operations.
      - major
      - The self-test controller and every bench change inputs on the falling edge of CLK and sample Q on the rising edge. The setup and hold of CE, WE, A and D are measured pin to pin on the input flops and the timing block, and the start window of the access latch opens two gates later than first built, so that a falling CEQ has crossed half supply before it opens.
-     - The cosim check launches on the falling edge and gives the same results with 10 ps and 1 ns bridges. ``dr5_setup`` and ``dr5_hold`` (each at most 1 ns at slow and fast, setup_hold bench), whose figures are proven by a write and read on the whole macro with every edge at its limit, including idle cycles that a spurious access would corrupt.
+     - The cosim check launches on the falling edge and gives the same results with 10 ps and 1 ns bridges. ``dr5_setup`` and ``dr5_hold`` (each at most 1 ns at slow and fast, setup_hold bench), whose figures are proven by a write and read on the whole macro with every edge at its limit, including idle cycles that a spurious access would corrupt. The timed model checks a setup and hold window, given as parameters, at its inputs and makes the access X on a violation (``bist_bench``).
    * - DR6
      - Power-up can wake the access latch in a read with precharge on, so the replica never trips and a word line stays open.
      - major
@@ -60,8 +60,8 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR10
      - A smallest passing code of 7 has no guard code, and an unknown read can pass a self-test that compares with !=.
      - minor
-     - The procedure's guard saturates at 7 with a no-guard flag, and a procedure that finds no code fails its bench. The self-test compares with !==. Its Icarus bench is not built yet.
-     - Unit tests of the procedure (tests/test_measure.py). The bist bench around the model is not built yet.
+     - The procedure's guard saturates at 7 with a no-guard flag, and a procedure that finds no code fails its bench. The self-test compares with !==, and its self-checking bench runs in Icarus around the timed model, which reads X below the reference margin, in standby and in the 100 ns wake window.
+     - Unit tests of the procedure (tests/test_measure.py). ``bist_bench``: the sweep returns code 5 with the model's smallest passing code at 4, code 7 with the no-guard flag at 7, and a failure with no_code when no code passes, and X reads fail the run. The planted logic fault (a compare with != in place of !==) must fail ``bist_bench``.
 
 Review of the drawn core and the simulation budget
 --------------------------------------------------

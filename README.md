@@ -43,7 +43,12 @@ Each figure is marked extracted or schematic. Extracted means that the bench sim
 | function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | extracted | met |
 | write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 262.7 | - | - | - | schematic | met |
 | retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.467 | - | - | extracted | met, stretch missed |
-| model_agreement, bist_bench, bist_reset, flow rows | | | | | | | | not built yet (pending) |
+| model_agreement: model access against the transistors, % | at most 15 | | | | | | | not built yet (pending) |
+| bist_bench: failed checks of the self-test bench | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
+| bist_reset: controller outputs unknown after reset | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
+| flow_violations: routing, DRC and timing violations | at most 0 | 0 | - | - | - | - | logic, OpenROAD | met |
+| flow_setup_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.563 | - | - | - | - | logic, OpenROAD | met |
+| flow_hold_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.101 | - | - | - | - | logic, OpenROAD | met |
 
 Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The energy at fast (4.16 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the schematic's estimate. The smallest swing of a mismatch sample was 160.8 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (473, 469, 529, 485 and 400 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (342, 496, 250, 420 and 428 ps). While the word line stays open after SAE, a read-0 line falls a further 370 to 560 mV below its level at SAE, but on the extracted lines it ends near 0.4 to 0.53 V, where the schematic's lighter lines fell to 26 to 72 mV.
 
@@ -81,7 +86,7 @@ The design review's rows and our own, from the same run, all on the extracted ar
 | retention_periphery, uA | at most 1.5 | - | - | 1.943 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
-The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
+The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run, and the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
 
@@ -95,9 +100,11 @@ The tests (the bench measurements against known answers, and the self-test contr
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`; the drawn core has its own, `signoff run signoff/core.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
+`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, for the comparison of area. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
+
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), and `make layout` draws the core into build/layout.
 
-Other tools used as installed on the machine: xschem (netlists), Magic (the drawn core), KLayout (its picture), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check), Python 3 with its standard library only.
+Other tools used as installed on the machine: xschem (netlists), Magic (the drawn core), KLayout (its picture), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check, and the self-test's bist and reset benches), OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout at $FLOW_HOME (the self-test's flow), ImageMagick (`make schematic-png` only, outside CI), Python 3 with its standard library only.
 
 ## Ports
 
@@ -127,6 +134,14 @@ The macro has no feedback amplifier and no self-biased block, so no stability or
 
 The trim procedure steps TRIM at 1.08 V, at -40 C and 105 C, takes the smallest code that reads a checkerboard and its inverse on the full row at both, and adds one code of guard, saturating at 7 with a no-guard flag. A procedure that finds no code fails its bench. The benches run it by bisection, one ngspice run per code.
 
+## Timed model
+
+rtl/wispram_model.sv is the macro for chip simulation, with its ports (VDD and VSS under USE_POWER_PINS). It samples CE, WE, A and D at the end of their setup and hold window after the rising CLK edge and drives Q after the sum of the block delays, with the trim code's share in the sense delay:
+
+    access = T_CLK + T_DECODE + T_WL + (T_REPLICA + TRIM * T_TRIM_STEP) + T_RESOLVE + T_OUT
+
+A read gives X when the code's read-0 swing, SWING0_MV + TRIM * SWING_STEP_MV, is below MARGIN_MV, while REFEN is low, within T_WAKE (100 ns) of REFEN rising, or after a setup or hold violation, and each such access is reported. A write in those windows, or with a violation, leaves its word X (every word, if A violated). Every transistor parameter defaults to an unset mark, and the model stops at time 0 naming any that a simulation left unset. The model bench that takes them from block benches at each corner and holds the model's access to the transistors (model_agreement) is not built yet, so no table of them for chip simulation exists either.
+
 ## Layout rules
 
 The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). It draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2 at the array pitch; signoff prints 8.92 um2 for the lone cell, whose ties reach past its edges), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The single bit line reaches both access devices through a Metal1 strap across the cell. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines.
@@ -155,6 +170,9 @@ signoff/wispram.toml gives the array and the replica their layouts, so every ben
 | setup_hold | edges of CE, WE, A and D moved against CLK on the input flops and timing block, searched in three rounds, then a write and read on the whole macro with every edge at its limit | dr5_setup, dr5_hold |
 | array (signoff/core.toml) | the extracted array alone: cell r0c0 reads 0 onto floating BL0 behind an ideal WL0 edge | array_read |
 | replica (signoff/core.toml) | the extracted replica column alone with the code-0 base MIM, RBL floating, RWL raised | replica_fall |
+| bist | Icarus: the self-test controller around the timed model (rtl/wispram_model.sv) with test parameters of its own: March C- on solid and checkerboard data, a stuck-at cell and a coupling fault caught at the right first address, sweeps whose smallest passing code is 4, 7 and none, X reads in standby, in the wake window and below the reference margin, and setup and hold violations | bist_bench |
+| bist_reset | Icarus: 40 resets under unknown and fixed-seed random inputs, every controller output checked on both edges during reset and after release | bist_reset |
+| bist_flow | flow/run.sh: the controller through the kit's stock OpenROAD flow, slow and fast corners with a 5 % derate, violations and worst slack read from the flow's own reports | flow_violations, flow_setup_slack, flow_hold_slack |
 
 The checkerboard, sense, codes, power-up, setup and hold and every trim search hold one full row (word 0) and one full column (bit 0) of the extracted array as transistors, so errors and swing are counted over those 31 cells, energy over the alternating writes and reads of word 0, and access over reads whose Q changes. benches/reduced.py builds that reduced array at run time from the extracted one: it keeps every extracted capacitance and the devices of the 31 cells, picked by their terminal nets, ties the other cells' Q and QB to VSS and VDD, and lumps their access devices into two off devices on each bit line and one gate load on each word line, with their summed extracted junctions. The retention and march benches hold all 256 extracted cells. Every .ic and probe name inside the array is read from the netlist that the run simulates, each cell placed by the word line and bit line it is wired to, and a run whose log shows an .ic on a missing node fails. The benches that set a background print how many cells held it just after the ramp, and fail when one did not.
 
@@ -183,11 +201,12 @@ A 2-core machine cannot fit CI's 120 minutes: about 285 core-minutes on two core
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, netlisted by `make netlist` into build/netlist |
+| xschem/ | leaf cells as xschem schematics, drawn with wires, netlisted by `make netlist` into build/netlist |
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
 | layout/ | the Magic script of the drawn core: the bitcell, the tied replica cell, the array and the replica column |
-| rtl/ | the March C- self-test controller and its d_cosim wrapper |
+| rtl/ | the March C- self-test controller and its d_cosim wrapper, the timed model for chip simulation, and the flip-flop store that the macro replaces |
 | benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |
+| flow/ | the OpenROAD flow script, its configuration, constraints and Tcl hooks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the corner crossings and the layout picture with its script |
+| doc/ | the design review table, the design notes, the corner crossings, and the layout and schematic pictures with their scripts |

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore model-table sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -63,6 +63,12 @@ flow:
 # the flip-flop store that the macro replaces, through the same flow
 flow-ffstore:
 	flow/run.sh ffstore
+
+# the timed model's parameters at each corner, from a recorded sign-off run (RUN, LABEL names it)
+RUN ?= build/signoff/wispram
+model-table:
+	$(PYTHON) rtl/model_corners.py $(RUN) "$(LABEL)" > rtl/wispram_model_corners.svh.tmp
+	mv rtl/wispram_model_corners.svh.tmp rtl/wispram_model_corners.svh
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

@@ -1,0 +1,200 @@
+"""Tests of the model bench: its fits, the trip, the read access and the model wrapper's output."""
+
+import sys
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import model  # noqa: E402
+import sram  # noqa: E402
+from sram import BenchError, Op  # noqa: E402
+
+VDD = 1.2
+
+
+def ramp_table(signals, times):
+    """A table sampled at the given times from signals given as breakpoint lists [(time, level)]."""
+    def at(points, time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * ((time - t0) / (t1 - t0) if t1 > t0 else 0)
+        return points[-1][1] if time > points[-1][0] else points[0][1]
+    table = {"time": list(times)}
+    for name, points in signals.items():
+        table[name] = [at(points, time) for time in times]
+    return table
+
+
+class Fit(unittest.TestCase):
+    def test_line_through_points(self):
+        zero, slope = model.line_fit([0, 3, 7], [0.5, 0.65, 0.85])
+        self.assertAlmostEqual(zero, 0.5)
+        self.assertAlmostEqual(slope, 0.05)
+
+    def test_least_squares(self):
+        zero, slope = model.line_fit([0, 1, 2], [0.0, 2.0, 1.0])
+        self.assertAlmostEqual(slope, 0.5)
+        self.assertAlmostEqual(zero, 0.5)
+
+    def test_one_code_fails(self):
+        with self.assertRaises(BenchError):
+            model.line_fit([3, 3], [1.0, 2.0])
+
+
+class Trip(unittest.TestCase):
+    def test_midway(self):
+        self.assertAlmostEqual(model.trip_margin([(130.0, True), (140.0, True), (150.0, False), (160.0, False)]), 145.0)
+
+    def test_not_bracketed(self):
+        with self.assertRaises(BenchError):
+            model.trip_margin([(130.0, True), (140.0, True)])
+
+    def test_crossed_decisions(self):
+        with self.assertRaises(BenchError):
+            model.trip_margin([(130.0, False), (150.0, True), (160.0, False)])
+
+
+class ReadAccess(unittest.TestCase):
+    """Three reads of word 0; every Q bit settles 1.5 ns, 1.6 ns and 1.8 ns after the edge, bit 5 last by 0.1 ns."""
+
+    def setUp(self):
+        self.ops = model.read_ops()
+        self.settle = {0: 1.5e-9, 3: 1.6e-9, 7: 1.8e-9}
+        word = model.BACKGROUND[model.WORD]
+        end = sram.edge_time(len(self.ops) + 1)
+        clock = [(0.0, 0.0)]
+        for cycle in range(len(self.ops) + 1):
+            rise = sram.edge_time(cycle)
+            clock += [(rise - 50e-12, 0.0), (rise + 50e-12, VDD), (rise + 5e-9 - 50e-12, VDD), (rise + 5e-9 + 50e-12, 0.0)]
+        signals = {"v(clk)": clock + [(end, 0.0)]}
+        reads = [(cycle, op.trim) for cycle, op in enumerate(self.ops) if op.kind == "r"]
+        for bit in range(sram.BITS):
+            level = 1 - (word >> bit & 1)
+            points = [(0.0, level * VDD)]
+            for cycle, code in reads:
+                late = 0.1e-9 if bit == 5 else 0.0
+                change = sram.edge_time(cycle) + self.settle[code] + late
+                points += [(change - 0.2e-9, level * VDD), (change, (1 - level) * VDD)]
+                level = 1 - level
+            signals[f"v(q{bit})"] = points + [(end, level * VDD)]
+        times = sorted({t for points in signals.values() for t, _ in points} | {sram.edge_time(c) for c in range(8)})
+        self.table = ramp_table(signals, [t for t in times if t <= end])
+
+    def test_known_access(self):
+        found = model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
+        self.assertEqual(sorted(found), list(model.CODES))
+        for code in model.CODES:
+            # the last bit reaches 10 % of its final level 20 ps before it ends its ramp
+            self.assertAlmostEqual(found[code], self.settle[code] + 0.1e-9 - 0.02e-9, delta=2e-12)
+
+    def test_bit_that_holds_fails(self):
+        self.table["v(q3)"] = [VDD] * len(self.table["time"])
+        with self.assertRaises(BenchError):
+            model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
+
+
+class Ops(unittest.TestCase):
+    def test_every_read_flips_every_bit(self):
+        ops = model.read_ops()
+        reads = sram.expected_reads(ops, model.BACKGROUND)
+        self.assertEqual([ops[cycle].trim for cycle, _, _ in reads], list(model.CODES))
+        words = [model.BACKGROUND[model.WORD] ^ 0xFFFF] + [word for _, _, word in reads]
+        for before, after in zip(words, words[1:]):
+            self.assertEqual(before ^ after, 0xFFFF)
+
+    def test_write_then_read(self):
+        self.assertEqual([op.kind for op in model.read_ops()], ["r", "w", "r", "w", "r"])
+
+
+class Amplifier(unittest.TestCase):
+    """Each slot fires SAE 4.4 ns in. A read 0 moves the latch node 0.30 ns after SAE and Q settles 0.23 ns later; a
+    read 1 takes 0.35 ns and 0.32 ns. The trip levels read 0 at 140 and 130 mV and 1 from 120 mV down."""
+
+    SWINGS = {0: 200.0, 3: 240.0, 7: 290.0}
+    TRIPS = [140.0, 130.0, 120.0, 110.0, 100.0]
+
+    def build(self, wrong_read=False):
+        slots = model.amplifier_slots()
+        starts = [10e-9 + index * model.AMPLIFIER_SLOT for index in range(len(slots))]
+        sae, bl, q, qlb = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)], [(0.0, 0.0)]
+        level, trips = 1, iter(self.TRIPS)
+        for start, (kind, figure) in zip(starts, slots):
+            fire = start + model.AMPLIFIER_RELEASE + model.FIRE_AFTER_RELEASE
+            sae += [(fire - 50e-12, 0.0), (fire + 50e-12, VDD), (fire + 2e-9, VDD), (fire + 2.1e-9, 0.0)]
+            swing = self.SWINGS[figure] if kind == "read0" else next(trips) if kind == "trip" else 0.0
+            bl += [(start + 3.4e-9, VDD), (start + 3.6e-9, VDD - swing / 1000), (fire + 1e-9, VDD - swing / 1000),
+                   (fire + 1.5e-9, VDD)]
+            new = 0 if kind == "read0" or (kind == "trip" and swing > 125) else 1
+            if kind == "read0" and wrong_read:
+                new = 1
+            if new != level:
+                latch, out = (0.30e-9, 0.20e-9) if new == 0 else (0.35e-9, 0.30e-9)
+                qlb += [(fire + latch - 50e-12, 0.0 if level else VDD), (fire + latch + 50e-12, 0.0 if new else VDD)]
+                q += [(fire + latch + 50e-12, level * VDD), (fire + latch + 50e-12 + out, new * VDD)]
+                level = new
+        end = starts[-1] + model.AMPLIFIER_SLOT
+        signals = {"v(sae)": sae + [(end, 0.0)], "v(bl0)": bl + [(end, VDD)], "v(q)": q + [(end, level * VDD)],
+                   "v(xsa.qlb)": qlb + [(end, 0.0 if level else VDD)]}
+        times = sorted({time for points in signals.values() for time, _ in points})
+        return ramp_table(signals, [time for time in times if time <= end]), slots, starts
+
+    def test_known_answer(self):
+        table, slots, starts = self.build()
+        found = model.amplifier_times(table, slots, starts, VDD)
+        for code in model.CODES:
+            self.assertAlmostEqual(found["reached"][code], self.SWINGS[code], places=6)
+            resolve, out = found["read0"][code]
+            self.assertAlmostEqual(resolve, 0.30e-9, delta=1e-13)
+            self.assertAlmostEqual(out, 0.05e-9 + 0.9 * 0.20e-9, delta=1e-13)
+        resolve, out = found["read1"]
+        self.assertAlmostEqual(resolve, 0.35e-9, delta=1e-13)
+        self.assertAlmostEqual(out, 0.05e-9 + 0.9 * 0.30e-9, delta=1e-13)
+        self.assertAlmostEqual(found["margin"], 125.0)
+
+    def test_wrong_read_fails(self):
+        table, slots, starts = self.build(wrong_read=True)
+        with self.assertRaises(BenchError):
+            model.amplifier_times(table, slots, starts, VDD)
+
+
+GOOD = """access code=0 ns=1.8123 q=aaaa expected=aaaa
+access code=3 ns=1.9012 q=5555 expected=5555
+access code=7 ns=2.0500 q=aaaa expected=aaaa
+model done
+benches/model_tb.sv:94: $finish called at 209990 (1ps)
+"""
+
+
+class ModelOutput(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertEqual(model.parse_model(GOOD), {0: 1.8123, 3: 1.9012, 7: 2.05})
+
+    def test_garbled_line(self):
+        with self.assertRaises(BenchError):
+            model.parse_model(GOOD.replace("ns=1.9012", "ns=1,9012"))
+
+    def test_unknown_read(self):
+        with self.assertRaises(BenchError):
+            model.parse_model(GOOD.replace("q=5555", "q=xxxx"))
+
+    def test_flagged_access(self):
+        flagged = "wispram_model_tb.dut: access at 175.000 ns: TRIM 000 gives 120.0 mV of swing\n" + GOOD
+        with self.assertRaises(BenchError):
+            model.parse_model(flagged)
+
+    def test_missing_code(self):
+        with self.assertRaises(BenchError):
+            model.parse_model("\n".join(line for line in GOOD.splitlines() if "code=7" not in line))
+
+    def test_no_change(self):
+        with self.assertRaises(BenchError):
+            model.parse_model(GOOD.replace("ns=2.0500", "ns=none"))
+
+    def test_unfinished(self):
+        with self.assertRaises(BenchError):
+            model.parse_model(GOOD.replace("model done", ""))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore model-table sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -63,6 +63,11 @@ flow:
 # the flip-flop store that the macro replaces, through the same flow
 flow-ffstore:
 	flow/run.sh ffstore
+
+# the flip-flop store through the flow, then its standby at fast and energy at typical on the kit's cells, outside CI
+ffstore:
+	flow/run.sh ffstore
+	$(PYTHON) benches/ffstore.py build/flow/ffstore/results/ihp-sg13g2/ffstore/base/6_final.v --out build/ffstore/sim
 
 # the timed model's parameters at each corner, from a recorded sign-off run (RUN, LABEL names it)
 RUN ?= build/signoff/wispram

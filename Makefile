@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -74,6 +74,10 @@ RUN ?= build/signoff/wispram
 model-table:
 	$(PYTHON) rtl/model_corners.py $(RUN) "$(LABEL)" > rtl/wispram_model_corners.svh.tmp
 	mv rtl/wispram_model_corners.svh.tmp rtl/wispram_model_corners.svh
+
+# the datasheet's curves from a recorded sign-off run (RUN, LABEL names it)
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py $(RUN) "$(LABEL)"
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

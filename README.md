@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. The array and the replica column are drawn, and every bench simulates their extraction. The periphery is not drawn yet, so its wiring is the schematic's estimate.
+Every block is transistors on the kit's devices. The array and the replica column are drawn, and every bench simulates their extraction. The periphery is not drawn yet, so its wiring is the schematic's estimate. The datasheet (doc/datasheet.md) gives the macro's ports, timing, power and area for a chip team, with its curves.
 
 ## Block diagram
 
@@ -27,9 +27,9 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 425f7f2 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for both configurations with every unmet row in signoff/pending. The commits after 425f7f2 change only documents. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
+All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 75786cd on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for both configurations with every unmet row in signoff/pending. The commits after 75786cd change only documents, the generated files made from this run (the model's parameter table and the datasheet's curves) and the make target of the curves. Every figure of the transistor rows is the same as in the CI run of 425f7f2, whose circuits and benches are the same. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
-Each figure is marked extracted or schematic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
+Each figure is marked extracted, schematic, model or logic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 
 | Row | Limit | typ | slow | fast | sf | fs | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Each figure is marked extracted or schematic. Extracted means that the bench sim
 | function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | extracted | met |
 | write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 262.7 | - | - | - | schematic | met |
 | retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.467 | - | - | extracted | met, stretch missed |
-| model_agreement: model access against the transistors, % | at most 15 | | | | | | | not built yet (pending) |
+| model_agreement: model access against the transistors, % | at most 15 | 0.481 | 0.793 | 0.415 | 0.746 | 0.660 | model against extracted | met |
 | bist_bench: failed checks of the self-test bench | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
 | bist_reset: controller outputs unknown after reset | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
 | flow_violations: routing, DRC and timing violations | at most 0 | 0 | - | - | - | - | logic, OpenROAD | met |
@@ -100,7 +100,7 @@ The tests (the bench measurements against known answers, and the self-test contr
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`; the drawn core has its own, `signoff run signoff/core.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
-`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, for the comparison of area. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
+`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, and `make ffstore` also simulates its standby and energy on the kit's cells, outside CI (the flip-flop store record in doc/ffstore.md). `make model-table RUN=... LABEL=...` writes the timed model's parameters at each corner from a recorded sign-off run, and `make datasheet-plots RUN=... LABEL=...` the datasheet's curves. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), and `make layout` draws the core into build/layout.
 
@@ -150,7 +150,7 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 | replica | T1's inverters, the replica word-line driver, the replica column with its precharge and trim load, the trip inverter and the SAE gates and driver with 17 amplifiers on SAE, one slot a code | T_REPLICA (T1 to SAE at code 0, less T1 to WL0) and T_TRIM_STEP, fitted over codes 0, 3 and 7; SWING0_MV and SWING_STEP_MV from bl0's discharge at each code's SAE time |
 | amplifier | one amplifier on the extracted bl0 with the real reference and SAE driver, the line taken to each code's swing by a current and left floating | T_RESOLVE, T_OUT (the slower of read 0 and read 1), MARGIN_MV (the swing at which it flips) |
 
-Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width.
+Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 75786cd the model's access lay within 0.8 % of the transistors' at every corner and code (1.721 against 1.729 ns at typical and code 0, 2.763 against 2.785 ns at slow), the model always slightly the faster.
 
 ## Layout rules
 
@@ -191,22 +191,23 @@ The checkerboard, sense, codes, power-up, setup and hold and every trim search h
 
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
-CPU time of each bench in the CI run of commit 425f7f2 that the results come from (ngspice's own elapsed time of every run, summed over each run's folder; vref_settle and the drawn core's decks print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
+CPU time of each bench in the CI run of commit 75786cd that the results come from (ngspice's own elapsed time of every run, summed over each run's folder; vref_settle and the drawn core's decks print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
 
 | Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
 |---|---|---|---|---|
-| march (trim at two temperatures, then six parts) | 8 | 85.5 | 16.5 | 100 (longest part 20) |
-| checkerboard, five corners, with trim runs | 15 | 95.1 | 16.1 | 90 |
-| sense, ten samples, with trim runs | 30 | 51.0 | 2.0 | 70 |
-| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 75 | 38.7 | 3.5 | 50 |
-| setup_hold, slow and fast | 8 | 13.8 | 2.8 | 20 |
-| drawn core's rows (signoff/core.toml), three corners | 6 | 0.6 | 0.2 | 20, with the logic flow (not built yet) |
-| model bench, five corners | | not built yet | | 25 |
-| all benches | 142 | about 285 | 16.5 | 375 (cap 380) |
+| march (trim at two temperatures, then six parts) | 8 | 88.3 | 16.9 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 96.6 | 16.7 | 90 |
+| sense, ten samples, with trim runs | 30 | 57.9 | 2.2 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 75 | 39.3 | 3.4 | 50 |
+| setup_hold, slow and fast | 8 | 14.2 | 2.8 | 20 |
+| model, five corners (word line, replica, amplifier, short read) | 20 | 18.9 | 2.3 | 25 |
+| drawn core's rows (signoff/core.toml), three corners | 6 | 0.6 | 0.2 | 20, with the logic flow |
+| bist, bist_reset (Icarus), bist_flow (OpenROAD, two threads) | 3 | about 2.2 | 2.0 wall | in the line above |
+| all benches | 165 | about 318 | 16.9 | 375 (cap 380) |
 
-The checkerboard runs 5 core-minutes over its line, on the extracted array's heavier lines, and the whole stays 90 core-minutes inside the plan. The sign-off of signoff/wispram.toml took 46.9 minutes of wall time (2,816 s), that of signoff/core.toml 20 s, and the whole of CI 47.8 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.5 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 28.4 minutes: its trim (4 minutes), then four 32-operation parts side by side (16.5 minutes), then the two 16-operation parts (8 minutes). The checkerboard at five corners ran first beside it, then the mismatch samples, and the setup and hold bench and trim_start at slow ended last. The power-up bench, which starts from the forced latch states with no operating point, took 9.7 core-minutes at both corners.
+The checkerboard runs 7 core-minutes over its line, on the extracted array's heavier lines, and the whole stays about 60 core-minutes inside the plan. The flow's CPU time was measured with `time` on `signoff sim` of the three logic benches (2026-12-26): 1.9 minutes of user and 0.3 of system time for 1.7 minutes of wall time, nearly all of it the flow. The sign-off of signoff/wispram.toml took 53.1 minutes of wall time (3,187 s), that of signoff/core.toml 19 s, and the whole of CI 53.9 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.9 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 29 minutes: its trim (3.4 minutes), then four 32-operation parts side by side (16.9 minutes), then the two 16-operation parts (8.7 minutes). The checkerboard at four corners ran first beside it, then the fifth corner, the model bench and the mismatch samples, and trim_start and the setup and hold bench at slow ended last.
 
-A 2-core machine cannot fit CI's 120 minutes: about 285 core-minutes on two cores is about two and a half hours before the model and the logic flow are added. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
+A 2-core machine cannot fit CI's 120 minutes: about 318 core-minutes on two cores is over two and a half hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
 
 ## Repository
 
@@ -220,4 +221,4 @@ A 2-core machine cannot fit CI's 120 minutes: about 285 core-minutes on two core
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |
 | flow/ | the OpenROAD flow script, its configuration, constraints and Tcl hooks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the corner crossings, and the layout and schematic pictures with their scripts |
+| doc/ | the datasheet with its curves, the design review table, the design notes, the corner crossings, the flip-flop store record, and the layout and schematic pictures with their scripts |

@@ -113,3 +113,12 @@ The 17 larger sample capacitors put 0.55 pF on VREF beside CBOTTOM, where the co
 ## The power-up bench's operating point failed on the extracted array
 
 In the CI run at commit 123b561 (2026-12-26) the power-up bench at slow stopped in its first state: the operating point that its .ic lines force while the supply is still at 0 V failed gmin and source stepping under the sparse solver on the extracted array, fell back to a transient operating point, and the log screen fails any run that does. A run whose supply starts at 0 V has no operating point to find: every node but the forced latch levels sits at 0 V. The power-up decks now start the transient from the .ic levels with every other node at 0 V (uic) and no operating point, under KLU like the other benches. The bench met its three rows at slow with each of the four states set (`signoff sim` of powerup at slow, 2026-12-26), in 4.6 minutes of CPU where the failed first state alone had taken 6.9, and at slow and fast in the CI run of 425f7f2.
+
+## The model bench's replica slots were too short at slow
+
+The first cut of the model bench gave, at slow, a trim step of 2.5 ps and 2.2 mV a code from its replica bench, where the short read showed about 17 ps and 14.7 mV, although the model still agreed with the read within 4.2 %. RBL falls all the way to 0 V in every read, because the replica word line stays open through the trip and the SAE gates (0.48 ns at slow), and the bench's 1.2 ns of precharge between codes left RBL at 0.99 V and 0.90 V before codes 3 and 7. Each code now gets 5 ns of precharge, close to the idle half of a real cycle, and the bench's step matches the read (`signoff sim` of the model bench at typ, slow and fast, 2026-12-26). At 100 MHz the real precharge has time enough, but this recovery would limit a faster clock at slow.
+
+## The controller's first flow run had a fanout violation
+
+The first run of the self-test controller through the OpenROAD flow ended with one fanout violation: the clock tree's root drove 16 buffers, where the kit's Liberty caps every net at a fanout of 8. Lowering CTS_BUF_DISTANCE from 100 um to 50 um made the tree build more levels, and the flow now closes with no violation (`make flow`, 2026-12-26).
+

@@ -1,0 +1,226 @@
+# wispram datasheet
+
+| | |
+|---|---|
+| Name | wispram |
+| Size | 16 words x 16 bits, one port |
+| Process | IHP SG13G2, 1.2 V sg13_lv devices, Metal1 to Metal3 in the drawn core |
+| Supply | one VDD for array and periphery, 1.08 to 1.32 V |
+| Clock | 100 MHz |
+| Read access | 2.80 ns at slow after trim (limit 5 ns) |
+| Standby | 2.47 uA at fast with CLK stopped and REFEN low |
+| Area | drawn core 2,093 um2 (array and replica column), periphery estimated |
+
+Unless a figure says otherwise, it comes from the CI run of commit 75786cd on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results. Each figure is marked extracted (the drawn array and replica column as extracted, the undrawn periphery as schematic with estimated wire loads), schematic, model or logic.
+
+## Introduction
+
+wispram holds the sequencer program and the fault log of a power-management chip in place of a register file of flip-flops. The array uses a dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same line. A read opens WL alone and one single-ended latch amplifier a column compares the bit line with a resistor reference. A write pulls bit lines low only, in two phases from one clock edge. The sense instant is self-timed by a replica bit line whose delay takes a 3-bit trim code from pins, and a March C- self-test controller lets a tester step that code.
+
+A read or a write takes one cycle. Inputs are sampled on the rising edge of CLK and Q is valid within the access time, then holds until the next read.
+
+## Pin view
+
+```
+          ______________________________
+         |                              |
+      ---| CLK                          |
+      ---| CE                           |
+      ---| WE                   Q[15:0] |---
+      ---| A[3:0]                       |
+      ---| D[15:0]                      |
+      ---| TRIM[2:0]                    |
+      ---| REFEN                        |
+         |                              |
+         |  VDD                    VSS  |
+         |______________________________|
+```
+
+## Interface signals
+
+| Signal | Sensitivity | Direction | Description |
+|---|---|---|---|
+| CLK | clock | input | Clock. An access starts on the rising edge and is self-timed from it. |
+| CE | rising CLK edge | input | Chip enable. Low is an idle cycle. |
+| WE | rising CLK edge | input | Write enable. High writes D, low reads. |
+| A[3:0] | rising CLK edge | input | Word address. |
+| D[15:0] | rising CLK edge | input | Write data. |
+| Q[15:0] | rising CLK edge | output | Read data, no high-impedance state. Q changes only in a read. |
+| TRIM[2:0] | level | input | Sense-enable delay code, static. Code 0 is the shortest delay. Set from the trim procedure. |
+| REFEN | level | input | Reference enable, static. Low is standby. |
+| VDD | | supply | 1.08 to 1.32 V. |
+| VSS | | supply | Ground. |
+
+## Operation
+
+| REFEN | CE | WE | Operation |
+|---|---|---|---|
+| 0 | 0 | x | Standby. The array holds its data and the reference draws no current. |
+| 0 | 1 | x | Not allowed. A read gives no valid data and a write may be lost. |
+| 1 | 0 | x | Idle cycle. Q holds. |
+| 1 | 1 | 0 | Read of word A onto Q. |
+| 1 | 1 | 1 | Write of D into word A. Q holds. |
+
+After power-up, and after REFEN rises, the first access must come at least 100 ns after VDD and REFEN are both up, since VREF settles within 100 ns of either (settling measured at 11.4 ns after a ramp and 49.8 ns after REFEN at slow with wcs resistors, on the schematic reference with all 17 amplifiers sampling it).
+
+## Timing diagram
+
+Inputs are changed on the falling edge of CLK (X in the diagram), which leaves half a period of setup and of hold. The self-test controller does the same. A write takes its word in the cycle in which it is sampled, and Q follows only a read.
+
+```
+ cycle        |   write A1    |    read A1    |     idle      |
+               _______         _______         _______
+ CLK   _______/       \_______/       \_______/       \_________
+ CE   X====== 1 ======X====== 1 ======X====== 0 ================
+ WE   X====== 1 ======X====== 0 ======X=========================
+ A    X===== A1 ======X===== A1 ======X=========================
+ D    X===== D1 ======X===============X=========================
+              ^               ^  sampled
+ Q     ========= old word =======================X== D1 ========
+                              |----- tACC -------|
+ word  = old =====X=========== D1 ==============================
+```
+
+## Trim procedure and self-test
+
+The sense instant must be set once per die. The procedure steps TRIM at 1.08 V, at -40 C and at 105 C, takes the smallest code that reads a checkerboard and its inverse on a full row at both temperatures, and adds one code of guard, saturating at 7 with a no-guard flag. A die on which no code passes is rejected. In every sign-off run the procedure found code 0 passing at both temperatures and chose code 1, at every corner and in every mismatch sample (extracted).
+
+The March C- self-test controller (rtl/march.sv) runs {w0} up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) {r0} over the 16 words, 160 operations, with solid or row-checkerboard data, at a given code or stepping the code from 0 as the procedure does. It launches CE, WE, A and D on the falling edge and compares Q on the rising edge with case inequality, so an unknown read fails. It reports pass, fail, the first failing address and the count of failing reads, and it can run a range of its six elements and stop, so that a tester can hold the array in standby between elements for a data-retention test.
+
+| Self-test figure | Value | Source |
+|---|---|---|
+| March C- on the whole extracted array at typical, six parts with a check of every cell after each | 0 fails in 166 cycles | extracted |
+| self-checking bench: good run, stuck-at and coupling faults at the right address, sweeps to codes 5, 7 with no guard, and none | 0 failed checks | logic, Icarus |
+| outputs unknown after reset, under unknown and random inputs | 0 | logic, Icarus |
+| controller through the kit's OpenROAD flow, slow and fast, 5 % derate: violations, worst setup and hold slack | 0, 0.563 ns, 0.101 ns | logic, OpenROAD |
+| controller area | 655 cells, 9,399 um2 of cells | logic, OpenROAD |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | C |
+| CLK frequency | | 100 | 100 | MHz |
+| Input source impedance and edges as characterised | | 2 kOhm, 100 ps | | |
+| Q load as characterised | | 20 | | fF |
+
+## Characterisation corners
+
+| Corner | Devices | VDD, V | Temperature, C | Resistors, capacitors |
+|---|---|---|---|---|
+| typ | tt | 1.20 | 27 | typical |
+| slow | ss | 1.08 | -40 | wcs |
+| fast | ff | 1.32 | 105 | bcs |
+| sf | slow NMOS, fast PMOS | 1.08 | -40 | typical |
+| fs | fast NMOS, slow PMOS | 1.08 | 105 | typical |
+
+## Timing characteristics
+
+| Parameter | typ | slow | fast | sf | fs | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| tACC, CLK to valid Q, after trim (code 1) | 1.737 | 2.801 | 1.268 | 2.228 | 2.229 | ns | extracted |
+| tACC, short read at code 0 (model bench) | 1.729 | 2.785 | 1.260 | 2.216 | 2.220 | ns | extracted |
+| tACC, timed model at code 0 | 1.721 | 2.763 | 1.257 | 2.201 | 2.205 | ns | model |
+| model against transistors, largest over codes 0, 3 and 7 | 0.48 | 0.79 | 0.41 | 0.75 | 0.66 | % | model |
+| tCYC, cycle | 10 | 10 | 10 | 10 | 10 | ns | |
+| tSU, setup of CE, WE, A, D | | -0.034 | -0.015 | | | ns | extracted |
+| tH, hold of CE, WE, A, D | | 0.133 | 0.073 | | | ns | extracted |
+| replica bit line to half supply after RWL, code 0, replica column alone | 0.151 | 0.250 | 0.113 | | | ns | extracted |
+
+Setup and hold were measured pin to pin at CLK and input 50 %, each with the other side of the window held. A negative setup means the input may change that long after the edge. The two are not meant to be used together: an input that arrives at its setup limit leaves the flop's master half charged and must then stay longer than the hold limit. With the falling-edge launch, both have about 5 ns of margin at 100 MHz.
+
+![Read access at each corner against the limit](access.png)
+
+The read-0 bit-line swing at SAE sets the sense margin. It grows with the code by 10 to 15 mV a step, so the procedure's code 1 leaves 190 to 240 mV at every corner against a window of 150 to 450 mV.
+
+![Read-0 swing against trim code at the five corners](swing_code.png)
+
+| Parameter | typ | slow | fast | sf | fs | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| smallest read-0 swing at SAE, code 1 | 209.3 | 234.4 | 220.3 | 220.7 | 190.1 | mV | extracted |
+| largest read-0 swing at SAE, code 1 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | mV | extracted |
+| swing at code 0 | 200.6 | 223.5 | 212.5 | 211.9 | 182.6 | mV | extracted |
+| amplifier trip against VREF | | -2.34 | -2.27 | | | mV | extracted bit line |
+| precharge release after the slowest amplifier latches | 474 | 458 | 383 | 396 | 655 | ps | extracted |
+| write margin, mean minus 3 sigma of 40 samples | | 262.7 | | | | mV | schematic |
+
+## Timing model
+
+rtl/wispram_model.sv is the macro for chip simulation. Its read access is the sum of the clock, decode, word-line, sense and output delays, with the replica's delay plus the code's share as the sense delay, and it returns X for a read whose code gives too little swing, in standby, within 100 ns of REFEN rising, or after a setup or hold violation. rtl/wispram_model_corners.svh holds its parameters at each corner, generated from the CI run above, for example `` wispram_model #(`WISPRAM_SLOW) u_ram (...) ``. The model bench takes every parameter from block simulations of the extracted array and replica column at the corner and compares the model's access with a short read of the transistors at codes 0, 3 and 7 (table above).
+
+## Power characteristics
+
+| Parameter | typ | slow | fast | sf | fs | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| energy per access, alternating checkerboard reads and writes of one word | 3.216 | 2.465 | 4.159 | 2.540 | 2.626 | pJ | extracted |
+| standby current, CLK stopped, REFEN low | | | 2.467 | | | uA | extracted |
+
+The specification sets energy at typical (limit 4 pJ) and standby at fast (limit 5 uA). At fast the energy of 4.16 pJ is above 4 pJ, since the extracted bit lines carry about three times the schematic's estimate and the supply is highest. The reference divider draws 40 uA at 1.2 V while REFEN is high, about 0.48 pJ of each cycle's energy.
+
+| Standby by block at fast | Current, uA | Source |
+|---|---|---|
+| array, 256 cells | 0.477 | extracted |
+| replica column | 0.030 | extracted |
+| periphery (flops, timing, decoder, drivers, amplifiers) | 1.943 | schematic |
+| reference, REFEN low | 0.016 | schematic |
+| total | 2.467 | |
+
+The periphery is over its 1.5 uA budget line of the design, while the total meets the limit. Its wide output PMOS devices leak most.
+
+![Standby current by block at fast](standby.png)
+
+## Area
+
+| Block | Area, um2 | Source |
+|---|---|---|
+| array, 16 x 16 cells, 48.4 x 39.1 um | 1,893 | drawn, measured |
+| replica column, 16 tied cells and shield, 5.1 x 39.1 um | 200 | drawn, measured |
+| bitcell alone (7.14 um2 at the array pitch) | 8.92 | drawn, measured |
+| periphery devices, about 1,410 transistors at the kit's standard-cell density (1.6 um2 a transistor) | about 2,260 | estimated |
+| MIM capacitors: reference bypass (2,508), 17 amplifier samples (352), replica trim (28) | about 2,890 | estimated, may lie above the logic |
+| reference resistors (rppd, 1 um wide, 115 um long) | about 115 | estimated |
+| self-test controller, if placed beside the macro | 9,399 of cells | logic, OpenROAD |
+
+The periphery is not drawn yet, so the macro's outline is not known. The MIM capacitors sit between Metal5 and TopMetal1 and can be placed above the periphery's logic.
+
+![The drawn array and, on its right, the replica column](layout.png)
+
+## Against the flip-flop store
+
+The store that wispram replaces was rebuilt from the same ports (rtl/ffstore.sv) as 16 x 16 sg13g2 flip-flops, taken through the kit's stock OpenROAD flow at 100 MHz, and simulated in ngspice on the kit's standard-cell netlists with the flow's extracted wire capacitance and the macro's own stimulus, source impedance and Q load (`make ffstore`, recorded in the flip-flop store record, run on 2026-12-26 with the inputs of commit 2c46369).
+
+| Figure | Flip-flop store | wispram | Ratio |
+|---|---|---|---|
+| standby current at fast, uA | 29.78 | 2.467 | 12 |
+| energy per access at typical, pJ | 18.97 | 3.216 | 5.9 |
+| area, um2 | 27,918 of cells (1,277 cells) | 2,093 drawn, about 4,500 to 7,400 with the estimated periphery | about 4 to 6 |
+
+Most of the store's energy goes to clocking its 272 flops and their tree on every edge, since the flow does not gate the clock. A read that changes no Q still takes 16.9 pJ there.
+
+## Schematics
+
+The leaf cells are xschem schematics. The bitcell, the sense amplifier and the input flop are shown below (`make schematic-png`).
+
+![Bitcell](bitcell.png)
+
+![Sense amplifier with its output latch](senseamp.png)
+
+![Input flop](dff.png)
+
+## Against the specification
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| checkerboard at typical and every corner, March C- at typical | 0 errors | 0 | met, extracted |
+| read access at slow after trim | at most 5 ns (stretch 3.5) | 2.80 ns | met, extracted |
+| read-0 swing at SAE, every corner | 150 to 450 mV | 190.1 to 240.5 mV | met, extracted |
+| write margin at slow, mean - 3 sigma of 40 | at least 60 mV | 262.7 mV | met, schematic |
+| energy per access at typical | at most 4 pJ | 3.22 pJ | met, extracted |
+| retention at fast | at most 5 uA (stretch 1.5) | 2.47 uA | met, stretch missed, extracted |
+| model access against the transistors, every corner | at most 15 % | 0.41 to 0.79 % | met, model against extracted |
+| self-test bench, reset test, flow violations and slack | 0, 0, 0, at least 0 | 0, 0, 0, 0.563 and 0.101 ns | met, logic |
+
+## Curves
+
+The three curves above are generated from the run by doc/datasheet_plots.py (`make datasheet-plots RUN=... LABEL=...`). Standby by block comes from the sign-off's values table. The swing against code and the access at each corner come from the figures that the codes and checkerboard benches printed in the same run, since the values table holds only the corners at which a row is judged.

@@ -86,7 +86,7 @@ The design review's rows and our own, from the same run, all on the extracted ar
 | retention_periphery, uA | at most 1.5 | - | - | 1.943 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
-The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run, and the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
+The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run, and the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The violation count is the router's DRC count plus the final report's timing and electrical counts. The kit's KLayout DRC of the routed block, run once outside CI on 2026-12-26, found 15 errors, all of density and coverage rules (for example M1.j, AFil.g, TM1.c), which fill at chip level clears, and none of width or spacing. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
 

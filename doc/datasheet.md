@@ -83,7 +83,7 @@ Inputs are changed on the falling edge of CLK (X in the diagram), which leaves h
 
 ## Trim procedure and self-test
 
-The sense instant must be set once per die. The procedure steps TRIM at 1.08 V, at -40 C and at 105 C, takes the smallest code that reads a checkerboard and its inverse on a full row at both temperatures, and adds one code of guard, saturating at 7 with a no-guard flag. A die on which no code passes is rejected. In every sign-off run the procedure found code 0 passing at both temperatures and chose code 1, at every corner and in every mismatch sample (extracted).
+The sense instant must be set once per die. The procedure steps TRIM at 1.08 V, at -40 C and at 105 C, takes the smallest code that reads a checkerboard and its inverse on a full row at both temperatures, and adds one code of guard, saturating at 7 with a no-guard flag. A die on which no code passes is rejected. In the CI run above the procedure found code 0 passing at both temperatures and chose code 1, at every corner and in every mismatch sample (extracted).
 
 The March C- self-test controller (rtl/march.sv) runs {w0} up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) {r0} over the 16 words, 160 operations, with solid or row-checkerboard data, at a given code or stepping the code from 0 as the procedure does. It launches CE, WE, A and D on the falling edge and compares Q on the rising edge with case inequality, so an unknown read fails. It reports pass, fail, the first failing address and the count of failing reads, and it can run a range of its six elements and stop, so that a tester can hold the array in standby between elements for a data-retention test.
 

@@ -257,14 +257,7 @@ def deck(title, kit, corner, store, ops, clocks, stop):
         *stimulus(ops, settings["vdd"], clocks, stop),
         ".save " + " ".join(names),
         f".tran 200p {sram.ps(stop)}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option acct",
-        "run",
-        "rusage all",
-        "wrdata table.txt " + " ".join(names),
-        ".endc",
+        *sram.control(names),
         ".end",
     ]) + "\n"
 

@@ -107,12 +107,9 @@ def deck(vdd, temp, code, element, cells):
         ".save " + " ".join(CONTROL_SAVES + storage),
         # a 1 ns step ceiling: the edges set the step in every access, and idle stretches need no finer one
         f".tran 1n {sram.ps(stop)}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
-        "wrdata table.txt " + " ".join(CONTROL_SAVES),
         # The cells are read at two instants only, so they are written on the 1 ns grid to keep the file small
-        "linearize " + " ".join(storage),
-        "wrdata cells.txt " + " ".join(storage),
-        ".endc", ".end",
+        *sram.control(CONTROL_SAVES, after=["linearize " + " ".join(storage), "wrdata cells.txt " + " ".join(storage)]),
+        ".end",
     ]
     return "\n".join(lines) + "\n"
 

@@ -82,9 +82,7 @@ def block_deck(title, paths, vdd, temp, body, names, stop, step):
         *body,
         ".save " + " ".join(names),
         f".tran {sram.ps(step)} {sram.ps(stop)}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
-        "wrdata table.txt " + " ".join(names),
-        ".endc", ".end",
+        *sram.control(names), ".end",
     ]) + "\n"
 
 

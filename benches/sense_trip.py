@@ -106,9 +106,7 @@ def deck(header, netlist, ports, cells, levels, vdd, currents):
         *sram.preset(cells, levels, vdd),
         ".save " + " ".join(SAVES + sram.cell_saves(cells)),
         f".tran 5p {sram.ps(STOP)}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
-        "wrdata table.txt " + " ".join(SAVES + sram.cell_saves(cells)),
-        ".endc", ".end",
+        *sram.control(SAVES + sram.cell_saves(cells)), ".end",
     ]) + "\n"
 
 

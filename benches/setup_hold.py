@@ -221,8 +221,7 @@ def flop_deck(title, changes, vdd, temp, end):
 
     lines += ["", *sources(changes, vdd, end)]
     names = flop_saves()
-    lines += [".save " + " ".join(names), f".tran 200p {sram.ps(end)}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option acct", "run", "rusage all", "wrdata table.txt " + " ".join(names), ".endc", ".end"]
+    lines += [".save " + " ".join(names), f".tran 200p {sram.ps(end)}", *sram.control(names), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -356,8 +355,7 @@ def proof_deck(ops, offsets, vdd, temp):
         f'.include "{header}"', *(f'.include "{path}"' for path in sram.netlist_files("bench")),
         f".temp {temp:g}", f".param vdd={vdd:g}", sram.instance(),
         *sources(changes, vdd, end), *(f"cq{bit} q{bit} 0 {sram.Q_LOAD}" for bit in range(sram.BITS)),
-        ".save " + " ".join(names), f".tran 200p {sram.ps(end)}", ".control", "set wr_singlescale", "set wr_vecnames",
-        "option acct", "run", "rusage all", "wrdata table.txt " + " ".join(names), ".endc", ".end"]) + "\n"
+        ".save " + " ".join(names), f".tran 200p {sram.ps(end)}", *sram.control(names), ".end"]) + "\n"
 
 
 def main():

@@ -151,16 +151,15 @@ def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(),
         *extra,
         ".save " + " ".join(names),
         f".tran 200p {ps(stop)}" + (" uic" if uic else ""),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option acct",
-        "run",
-        "rusage all",
-        f"wrdata {table} " + " ".join(names),
-        ".endc",
+        *control(names, table),
         ".end",
     ]) + "\n"
+
+
+def control(names, table="table.txt", after=()):
+    """The deck's control block: the run with ngspice's CPU accounting, then the saved vectors as one table."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
+            f"wrdata {table} " + " ".join(names), *after, ".endc"]
 
 
 def run(text, folder, name, minutes=120):

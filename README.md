@@ -152,6 +152,8 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 
 Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 75786cd the model's access lay within 0.8 % of the transistors' at every corner and code (1.721 against 1.729 ns at typical and code 0, 2.763 against 2.785 ns at slow), the model always slightly the faster.
 
+The model's planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 43.5 um in place of 4.35 um, ten times its area, a slip in the exponent. The replica's delay, which the model reads as T_REPLICA, then runs past the read timeout at typical, slow, sf and fs: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout, stops on it, and leaves model_agreement without a value at those four corners, which fails the row. At fast the replica still trips in time, the bit line falls by 1,062 mV at code 0 and the model agrees within 0.74 % (the fault's own run of the model bench at the five corners, 2026-12-26, outside CI); there only swing_high would see it, and the fault check runs model_agreement alone because the checkerboard at five corners costs about 97 core-minutes.
+
 ## Layout rules
 
 The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). It draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2 at the array pitch; signoff prints 8.92 um2 for the lone cell, whose ties reach past its edges), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The single bit line reaches both access devices through a Metal1 strap across the cell. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines.

@@ -203,9 +203,9 @@ def wordline_bench(paths, reduced_path, vdd, temp, folder):
 
 
 def replica_bench(paths, vdd, temp, folder):
-    """T1 from its own inverter pair and loads, the replica word-line gate and driver, the extracted replica column
-    with its precharge and trim load, the trip inverter and the SAE gates and driver, with SAE loaded by 16 amplifiers,
-    the dummy one and its wire. One slot a code: precharge, release, T1 rises, SAE fires."""
+    """T1 from its own inverter pair and loads, the replica word line's delay pair, gate and driver, the extracted
+    replica column with its precharge and trim load, the trip inverter and the SAE gates and driver, with SAE loaded by
+    16 amplifiers, the dummy one and its wire. One slot a code: precharge, release, T1 rises, SAE fires."""
     stop = sram.RAMP + SETTLE + len(CODES) * REPLICA_SLOT
     starts = [sram.RAMP + SETTLE + index * REPLICA_SLOT for index in range(len(CODES))]
     preb, go = [], []
@@ -226,7 +226,9 @@ def replica_bench(paths, vdd, temp, folder):
         "xwld wlenb wlen vdd 0 inv4",
         "xw0e t1 t2b 0 w0enb vdd 0 nand3",
         "* replica word line, column, trim and trip",
-        "xrwl t1 saeb vdd rwlb vdd 0 nand3",
+        "xrdl1 t1 rwl_delay_n vdd 0 inv",
+        "xrdl2 rwl_delay_n rwl_delay vdd 0 inv",
+        "xrwl rwl_delay saeb vdd rwlb vdd 0 nand3",
         "xrwd rwlb rwl vdd 0 wldrv",
         "xrep rbl rwl vdd 0 replica",
         "xrpc rbl preb 0 0 0 0 vdd 0 column",
@@ -510,7 +512,7 @@ def main():
     read = short_read(paths, vdd, temp, folder)
 
     # T_REPLICA runs from WL0 at 50 % to SAE: the replica bench's T1 to SAE, less T1 to WL0 of the word-line bench,
-    # because the replica word line starts from T1 two gates ahead of the row.
+    # because the replica word line starts from T1 through its own delay pair, not from WL.
     replica_zero, trim_step = line_fit(list(CODES), [replica["delays"][code] for code in CODES])
     swing_zero, swing_step = line_fit(list(CODES), [block_swings[code] for code in CODES])
 

@@ -63,12 +63,17 @@ xrs3 doneb rto wend rst VDD VSS nand3
 xrs4 rst rstb VDD VSS inv
 
 * replica column: precharge, word line, trim load and trip
-* The replica word line starts from T1, two gates ahead of the real word lines, so that the
+* The replica word line starts from T1 at the same gate depth as the real word lines, so that the
 * replica's discharge and the SAE path together place SAE after WL by a share of the cell's
-* own discharge. Its fixed load in rbltrim sets code 0; k and that load were tuned on the
-* codes bench at all five corners.
+* own discharge. Its fixed load in rbltrim sets code 0; k, that load and the RWL delay pair
+* were tuned on the codes bench at all five corners.
 xrpc RBL PREB VSS VSS VSS VSS VDD VSS column
-xrwl t1 saeb WEQB rwlb VDD VSS nand3
+
+* The pair holds RWL back by about 105 ps at slow, close to the 96 ps that the smaller base
+* load in rbltrim took off the replica's fall, so SAE stays where it was after WL.
+xrdl1 t1 rwl_delay_n VDD VSS inv
+xrdl2 rwl_delay_n rwl_delay VDD VSS inv
+xrwl rwl_delay saeb WEQB rwlb VDD VSS nand3
 xrwd rwlb RWL VDD VSS wldrv
 xrtr RBL TRIM0 TRIM1 TRIM2 VDD VSS rbltrim
 xtrip RBL trip VDD VSS inv

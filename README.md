@@ -126,7 +126,7 @@ The first access after power-up, or after REFEN rises, must come at least 100 ns
 
 ## How it works
 
-A read raises the selected WL and, two gate delays earlier, the replica word line, which opens five replica cells tied to 0 on a seventeenth bit line. The replica line carries a fixed MIM load and three binary-weighted MIM loads switched in by TRIM through transmission gates, so each code delays sense enable by a fixed share of the replica's own discharge, which tracks the cell current. When the replica line trips its inverter, SAE fires all sixteen amplifiers and ends the word line. Each amplifier compares its bit line with its own sample of VREF, taken on a capacitor matched to the bit line, so kickback and PREB feedthrough are common mode. Precharge restarts only when a dummy amplifier on the replica line has resolved and four more gate delays have passed.
+A read raises the selected WL and, from the same internal start and at the same gate depth, the replica word line, which opens five replica cells tied to 0 on a seventeenth bit line. The replica line carries a fixed MIM load and three binary-weighted MIM loads switched in by TRIM through transmission gates, so each code delays sense enable by a fixed share of the replica's own discharge, which tracks the cell current. When the replica line trips its inverter, SAE fires all sixteen amplifiers and ends the word line. Each amplifier compares its bit line with its own sample of VREF, taken on a capacitor matched to the bit line, so kickback and PREB feedthrough are common mode. Precharge restarts only when a dummy amplifier on the replica line has resolved and four more gate delays have passed.
 
 A write runs two phases from the same edge, timed by a delay line of starved-inverter stages that reset at once when the access ends. In phase 1 WL is high and the columns writing 0 pull their bit lines low. The bit lines are then precharged again, and in phase 2 WL2 is high and the columns writing 1 pull low, so those cells take Q = 1. Every state that holds a word line also ends at its own tap of the delay line, so no state waits on the replica.
 
@@ -147,12 +147,12 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 | Block bench | What it holds | Parameters |
 |---|---|---|
 | word line | CLK pin, clock buffer, input flops, timing block, decoder and the reduced array with columns, amplifiers and reference, without the replica, so WL0 stays open to the read timeout | T_CLK (CLK to the access latch), T_DECODE (latch to the row NAND3), T_WL (NAND3 to WL0), and bl0's discharge |
-| replica | T1's inverters, the replica word-line driver, the replica column with its precharge and trim load, the trip inverter and the SAE gates and driver with 17 amplifiers on SAE, one slot a code | T_REPLICA (T1 to SAE at code 0, less T1 to WL0) and T_TRIM_STEP, fitted over codes 0, 3 and 7; SWING0_MV and SWING_STEP_MV from bl0's discharge at each code's SAE time |
+| replica | T1's inverters, the replica word line's delay pair, gate and driver, the replica column with its precharge and trim load, the trip inverter and the SAE gates and driver with 17 amplifiers on SAE, one slot a code | T_REPLICA (T1 to SAE at code 0, less T1 to WL0) and T_TRIM_STEP, fitted over codes 0, 3 and 7; SWING0_MV and SWING_STEP_MV from bl0's discharge at each code's SAE time |
 | amplifier | one amplifier on the extracted bl0 with the real reference and SAE driver, the line taken to each code's swing by a current and left floating | T_RESOLVE, T_OUT (the slower of read 0 and read 1), MARGIN_MV (the swing at which it flips) |
 
 Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 75786cd the model's access lay within 0.8 % of the transistors' at every corner and code (1.721 against 1.729 ns at typical and code 0, 2.763 against 2.785 ns at slow), the model always slightly the faster.
 
-The model's planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 43.5 um in place of 4.35 um, ten times its area, a slip in the exponent. The replica's delay, which the model reads as T_REPLICA, then runs past the read timeout at typical, slow, sf and fs: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout, stops on it, and leaves model_agreement without a value at those four corners, which fails the row. At fast the replica still trips in time, the bit line falls by 1,062 mV at code 0 and the model agrees within 0.74 % (the fault's own run of the model bench at the five corners, 2026-12-26, outside CI); there only swing_high would see it, and the fault check runs model_agreement alone because the checkerboard at five corners costs about 97 core-minutes.
+The model's planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. The replica's delay, which the model reads as T_REPLICA, then runs past the read timeout at slow and sf: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout, stops on it, and leaves model_agreement without a value at those two corners, which fails the row. At typical, fs and fast the replica still trips in time, the bit line falls by 695 to 754 mV at code 0 and the model agrees within 1.2 % (the fault's own run of the model bench at the five corners, 2026-12-26, outside CI); there only swing_high would see it, and the fault check runs model_agreement alone because the checkerboard at five corners costs about 97 core-minutes.
 
 ## Layout rules
 

@@ -102,6 +102,8 @@ The setup and hold bench's search deck showed that at slow the access latch's st
 
 The first benches on the extracted array (`signoff sim` of codes at slow and sf, 2026-12-26) gave a read-0 swing at code 0 of 181.7 mV at slow and 175.7 mV at sf, where the schematic with estimated wire loads gave 256.8 and 272.8 mV, and steps of 10 to 15 mV in place of 25 to 42. Extraction put about 21 fF of wiring and larger shared junctions on every bit line, nearly three times the schematic's line, while the replica bit line, which also carries rbltrim's 21 fF base load, grew by a smaller share. The replica therefore fires relatively sooner, and each trim unit is a smaller part of the larger line. Code 0 still met the 170 mV floor at both corners, but at fs it gave 147.8 mV and code 1 only 159.3 mV, which the procedure would choose there, 9 mV above swing_low. rbltrim's base MIM went from 21 fF to 28 fF (3.7 um to 4.35 um square). Code 0 now reads 223 mV at slow, 212 mV at sf and 183 mV at fs, code 1 214 mV at typical and 225 mV at fast, with steps of 10 to 15 mV (`signoff sim` of codes at the five corners, 2026-12-26). The replica now falls to half supply 250 ps after RWL at slow, so the drawn core's replica_fall row misses the timing budget's 200 ps from WL to SAE; the cell itself needs 172 ps for 150 mV there, so that budget line and DR4's floor cannot both hold on the extracted lines.
 
+They can hold together once part of the replica's delay moves into gates. The base MIM went down to 14 fF (3.0 um square), and two unit inverters now sit between T1 and the replica word-line gate, which puts RWL at the same gate depth as the row word lines. The smaller load took 96 ps off T1 to SAE at slow and the inverter pair puts back 105 ps, so the replica falls to half supply in 192 ps at slow (119 ps at typical, 90 ps at fast), and SAE follows WL by 9 ps more than before at slow and by at most 24 ps more at the other corners (a code-0 read of the codes deck with WL and SAE saved). Code 0 now reads 231 mV at slow, 225 mV at sf, 209 mV at fs, 225 mV at typical and 246 mV at fast, with steps of 11 to 16 mV and at least 385 ps of release margin (`signoff sim` of codes at the five corners and of the core's replica bench, 2026-12-26). Every corner gained swing, from 7 mV at slow to 33 mV at fast, and fs, which had the least, gained 27 mV, because a gate delay is worth more swing where the cell's NMOS is fast, while the replica's share of the delay scales with the cell current at every corner. WL to SAE itself stays longer than the timing budget's 200 ps at slow (422 ps at code 0 in the same read), so the row replica_fall now holds the replica column's own share of that path, and the budget line for the whole path is left for revision.
+
 ## Sample capacitor matched to the estimate, not the extracted line
 
 With the extracted array in the trip bench, the floating bit line is 34.6 fF at typical (20.8 fF of extracted wiring, about 9 fF of access-device junctions, the column and the amplifier's input), while the sample node, matched to the schematic's estimate, was 12.6 fF. The PREB feedthrough then landed unevenly, and the trip point moved from -7.7 mV to -32 mV at slow and -52 mV at fast, far outside the 10 mV window of DR2. CSAMPLE is now 31.8 fF (a 4.55 um square MIM), so the sample node carries the line's load, and the trip point is -2.3 mV at slow and fast (`signoff sim` of sense_trip, 2026-12-26). Near the match the trip moves about 0.4 mV per fF, so the 10 % swing of the MIM against the extracted wiring at the capacitor corners costs about 1.3 mV.

@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 75786cd on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for both configurations with every unmet row in signoff/pending. The commits after 75786cd change only documents, the generated files made from this run (the model's parameter table and the datasheet's curves) and the make target of the curves. Every figure of the transistor rows is the same as in the CI run of 425f7f2, whose circuits and benches are the same. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
+All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 6e2805e on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for the macro, with its one unmet row and its one part not yet built in signoff/pending, and SIGNOFF PASS for the drawn core. The commits after 6e2805e change only documents and the files generated from this run (the model's parameter table and the datasheet's curves). Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
 Each figure is marked extracted, schematic, model or logic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 
@@ -36,28 +36,28 @@ Each figure is marked extracted, schematic, model or logic. Extracted means that
 | march_typ: March C- fails, whole array | at most 0 | 0 (166 cycles in six parts) | - | - | - | - | extracted | met |
 | function_typ: checkerboard errors | at most 0 | 0 | - | - | - | - | extracted | met |
 | function: checkerboard errors (over 31 real cells) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.737) | 2.801 | (1.268) | (2.228) | (2.229) | extracted | met, stretch met |
-| swing_low: smallest read-0 swing, mV | at least 150 | 209.3 | 234.4 | 220.3 | 220.7 | 190.1 | extracted | met |
-| swing_high: largest read-0 swing, mV | at most 450 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | extracted | met |
-| energy per access, pJ | at most 4 | 3.216 | (2.465) | (4.159) | (2.540) | (2.626) | extracted | met |
+| access: CLK to valid Q, ns | at most 5 (stretch 3.5) | (1.752) | 2.808 | (1.282) | (2.239) | (2.250) | extracted | met, stretch met |
+| swing_low: smallest read-0 swing, mV | at least 150 | 235.2 | 243.4 | 254.2 | 233.8 | 217.5 | extracted | met |
+| swing_high: largest read-0 swing, mV | at most 450 | 243.1 | 249.3 | 263.3 | 239.4 | 224.8 | extracted | met |
+| energy per access, pJ | at most 4 | 3.213 | (2.461) | (4.165) | (2.538) | (2.628) | extracted | met |
 | function_mismatch: errors, 10 samples | at most 0 | 0 in each | - | - | - | - | extracted | met |
 | write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | - | 262.7 | - | - | - | schematic | met |
-| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.467 | - | - | extracted | met, stretch missed |
-| model_agreement: model access against the transistors, % | at most 15 | 0.481 | 0.793 | 0.415 | 0.746 | 0.660 | model against extracted | met |
+| retention: standby current, uA | at most 5 (stretch 1.5) | - | - | 2.473 | - | - | extracted | met, stretch missed |
+| model_agreement: model access against the transistors, % | at most 15 | 0.515 | 0.695 | 0.467 | 0.651 | 0.655 | model against extracted | met |
 | bist_bench: failed checks of the self-test bench | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
 | bist_reset: controller outputs unknown after reset | at most 0 | 0 | - | - | - | - | logic, Icarus | met |
 | flow_violations: routing, DRC and timing violations | at most 0 | 0 | - | - | - | - | logic, OpenROAD | met |
 | flow_setup_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.563 | - | - | - | - | logic, OpenROAD | met |
 | flow_hold_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.101 | - | - | - | - | logic, OpenROAD | met |
 
-Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The energy at fast (4.16 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the schematic's estimate. The smallest swing of a mismatch sample was 160.8 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (473, 469, 529, 485 and 400 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (342, 496, 250, 420 and 428 ps). While the word line stays open after SAE, a read-0 line falls a further 370 to 560 mV below its level at SAE, but on the extracted lines it ends near 0.4 to 0.53 V, where the schematic's lighter lines fell to 26 to 72 mV.
+Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The energy at fast (4.17 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the schematic's estimate. The smallest swing of a mismatch sample was 187.9 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (457, 465, 501, 479 and 378 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (342, 491, 250, 415 and 428 ps). While the word line stays open after SAE, a read-0 line falls a further 360 to 560 mV below its level at SAE, but on the extracted lines it ends near 0.38 to 0.5 V, where the schematic's lighter lines fell to 26 to 72 mV.
 
-The drawn core's own sign-off (signoff/core.toml) in the same run: DRC with no error, LVS matched and extraction for the bitcell, the tied cell, the array and the replica column, and its planted fault caught by LVS. Areas as drawn: array 1,893 um2, replica column 199.9 um2, bitcell 8.92 um2 alone.
+The drawn core's own sign-off (signoff/core.toml) in the same run ended SIGNOFF PASS: DRC with no error, LVS matched and extraction for the bitcell, the tied cell, the array and the replica column, and its planted fault caught by LVS. Areas as drawn: array 1,893 um2, replica column 199.9 um2, bitcell 8.92 um2 alone.
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | array_read: BL0 falls 150 mV after WL0, ps | at most 200 | 101.0 | 171.6 | 73.7 | extracted | met |
-| replica_fall: RBL falls to half supply after RWL, code 0, ps | at most 200 | 151.1 | 250.1 | 112.6 | extracted | missed (pending) |
+| replica_fall: RBL falls to half supply after RWL, code 0, ps | at most 200 | 119.1 | 192.1 | 89.9 | extracted | met |
 
 The design review's rows and our own, from the same run, all on the extracted array and replica column except where a bench holds no array (dr3_settle_ramp, dr3_settle_refen):
 
@@ -66,24 +66,24 @@ The design review's rows and our own, from the same run, all on the extracted ar
 | march_parts, parts run to their end | at least 6 | 6 | - | - | - | - | met |
 | march_held_start, cells holding the background | at least 1536 | 1536 | - | - | - | - | met |
 | retention_held_start, cells holding their level | at least 256 | - | - | 256 | - | - | met |
-| dr1_release, ps | at least 50 | 474 | 458 | 383 | 396 | 655 | met |
-| dr1_release_code0, ps | at least 50 | 482 | 479 | 386 | 410 | 662 | met |
+| dr1_release, ps | at least 50 | 462 | 448 | 383 | 382 | 646 | met |
+| dr1_release_code0, ps | at least 50 | 471 | 470 | 386 | 397 | 654 | met |
 | dr2_trip, mV | -10 to 10 | - | -2.34 | -2.27 | - | - | met |
 | dr2_read1 | at least 1 | - | - | 1 | - | - | met |
-| dr3_vref_error, mV | at most 2 | 0.020 | 0.017 | 0.014 | 0.028 | 0.016 | met |
+| dr3_vref_error, mV | at most 2 | 0.019 | 0.018 | 0.014 | 0.028 | 0.015 | met |
 | dr3_settle_ramp, ns | at most 100 | - | 11.4 | - | - | - | met |
 | dr3_settle_refen, ns | at most 100 | - | 49.8 | - | - | - | met |
 | dr3_same_code, codes | at most 0 | - | 0 | - | - | - | met |
-| dr4_code0, mV | at least 170 | - | 223.5 | - | 211.9 | - | met |
-| dr4_step, mV | at most 50 | 14.8 | 14.9 | 14.8 | 13.4 | 14.0 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 10.9 | 11.9 | 11.1 | 10.1 | 10.2 | met |
-| dr4_swing_at_code, mV | at most 400 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | met |
+| dr4_code0, mV | at least 170 | - | 230.8 | - | 225.0 | - | met |
+| dr4_step, mV | at most 50 | 15.2 | 16.2 | 14.5 | 13.3 | 13.8 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 10.9 | 11.8 | 11.6 | 11.1 | 11.0 | met |
+| dr4_swing_at_code, mV | at most 400 | 243.1 | 249.3 | 263.3 | 239.4 | 224.8 | met |
 | dr5_setup, ns | at most 1 | - | -0.034 | -0.015 | - | - | met |
 | dr5_hold, ns | at most 1 | - | 0.133 | 0.073 | - | - | met |
 | dr6_idle, dr6_errors, dr6_states_set | at most 0 | - | 0, 0, 0 | 0, 0, 0 | - | - | met |
 | retention_array, uA | at most 2 | - | - | 0.477 | - | - | met |
 | retention_replica, uA | at most 0.2 | - | - | 0.030 | - | - | met |
-| retention_periphery, uA | at most 1.5 | - | - | 1.943 | - | - | missed (pending) |
+| retention_periphery, uA | at most 1.5 | - | - | 1.950 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
 The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run, and the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The violation count is the router's DRC count plus the final report's timing and electrical counts. The kit's KLayout DRC of the routed block, run once outside CI on 2026-12-26, found 15 errors, all of density and coverage rules (for example M1.j, AFil.g, TM1.c), which fill at chip level clears, and none of width or spacing. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
@@ -150,9 +150,11 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 | replica | T1's inverters, the replica word line's delay pair, gate and driver, the replica column with its precharge and trim load, the trip inverter and the SAE gates and driver with 17 amplifiers on SAE, one slot a code | T_REPLICA (T1 to SAE at code 0, less T1 to WL0) and T_TRIM_STEP, fitted over codes 0, 3 and 7; SWING0_MV and SWING_STEP_MV from bl0's discharge at each code's SAE time |
 | amplifier | one amplifier on the extracted bl0 with the real reference and SAE driver, the line taken to each code's swing by a current and left floating | T_RESOLVE, T_OUT (the slower of read 0 and read 1), MARGIN_MV (the swing at which it flips) |
 
-Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 75786cd the model's access lay within 0.8 % of the transistors' at every corner and code (1.721 against 1.729 ns at typical and code 0, 2.763 against 2.785 ns at slow), the model always slightly the faster.
+Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 6e2805e the model's access lay within 0.7 % of the transistors' at every corner and code (1.735 against 1.744 ns at typical and code 0, 2.771 against 2.790 ns at slow), the model always slightly the faster.
 
-The model's planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. The replica's delay, which the model reads as T_REPLICA, then runs past the read timeout at slow and sf: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout, stops on it, and leaves model_agreement without a value at those two corners, which fails the row. At typical, fs and fast the replica still trips in time, the bit line falls by 695 to 754 mV at code 0 and the model agrees within 1.2 % (the fault's own run of the model bench at the five corners, 2026-12-26, outside CI); there only swing_high would see it, and the fault check runs model_agreement alone because the checkerboard at five corners costs about 97 core-minutes.
+The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout and stops there with an error. At typical, fs and fast the replica still trips in time, the bit line falls by 694 to 753 mV at code 0, and the model agrees within 1.2 % (the fault's runs in the CI run of 6e2805e). signoff counts a fault as caught only when a row goes from pass to fail, not when its bench stops, so this fault is a listed miss in signoff/pending until the model bench turns a read that never completes into a failing figure.
+
+The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 35.4 uA at fast against the 5 uA of the row retention (`signoff sim` of retention at fast, 2026-12-26), which catches it in about a minute of CPU. With REFEN high the switch is off, so VREF sits at VDD and the reference margin that the model reads as MARGIN_MV is lost.
 
 ## Layout rules
 

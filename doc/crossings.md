@@ -31,7 +31,7 @@ This runs `signoff sim` on benches/crossings.toml at the four crossings with `-j
 
 ## Results
 
-The run was `make crossings` on 2026-12-26 (03:08 to 03:27 UTC), on the circuits and benches of commit 395d321: the extracted array and replica column, the rest schematic. Every figure below comes from that run. The run of 2026-12-25 on the schematic with estimated wire loads (commit 13c05ee) held the same rows.
+The run was `make crossings` on 2026-12-26 (03:08 to 03:27 UTC), on the circuits and benches of commit 395d321: the extracted array and replica column, the rest schematic. The run of 2026-12-25 on the schematic with estimated wire loads (commit 13c05ee) held the same rows. Commit 6e2805e then moved the replica word line to the rows' gate depth and shrank the replica's base load, so the codes bench alone was run again at the four crossings on its circuits (`signoff sim benches/crossings.toml codes`, 2026-12-26, 12:00 to 12:26 UTC, beside a CI run). The dr1_release_code0 and dr4 rows and the swing table come from that run, and every other figure, the CPU times too, from the first. Of the other benches only retention holds the replica path, and it was not run again, though the change adds two unit inverters to it.
 
 | Row | Limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs | Status |
 |---|---|---|---|---|---|---|
@@ -40,10 +40,10 @@ The run was `make crossings` on 2026-12-26 (03:08 to 03:27 UTC), on the circuits
 | dr2_read1 | at least 1 | 1 | 1 | 1 | 1 | met |
 | dr3_settle_ramp, ns | at most 100 | 14.7 | 3.9 | 3.5 | 15.4 | met |
 | dr3_settle_refen, ns | at most 100 | 52.9 | 34.7 | 34.2 | 54.1 | met |
-| dr4_code0, mV | at least 170 | 237.0 | 179.3 | 201.0 | 234.8 | met |
-| dr4_step, mV | at most 50 | 17.5 | 12.6 | 13.9 | 16.2 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 13.4 | 9.2 | 10.4 | 12.7 | met |
-| dr1_release_code0, ps | at least 50 | 350 | 532 | 517 | 386 | met |
+| dr4_code0, mV | at least 170 | 254.2 | 207.5 | 222.7 | 254.8 | met |
+| dr4_step, mV | at most 50 | 17.7 | 12.4 | 14.1 | 16.6 | met |
+| dr4_monotonic, smallest step, mV | at least 0 | 13.9 | 9.1 | 10.7 | 12.5 | met |
+| dr1_release_code0, ps | at least 50 | 341 | 528 | 489 | 385 | met |
 | retention: standby current, uA | at most 5 | 0.011 | 2.109 | 0.009 | 2.469 | met |
 | retention_stretch, uA | at most 1.5 (stretch) | 0.011 | 2.109 | 0.009 | 2.469 | missed at ff_hot_lv and ff_wcs |
 | retention_array, uA | at most 2 | 0.001 | 0.415 | 0.0003 | 0.477 | met |
@@ -58,14 +58,14 @@ The codes bench also prints the swing at every code and the read errors over its
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| swing at code 0, mV | 237.0 | 179.3 | 201.0 | 234.8 |
-| swing at code 1, mV | 252.8 | 189.6 | 211.7 | 249.2 |
-| swing at code 2, mV | 269.5 | 201.2 | 225.3 | 265.1 |
-| swing at code 3, mV | 286.5 | 213.5 | 238.3 | 281.2 |
-| swing at code 4, mV | 299.9 | 222.7 | 248.6 | 294.0 |
-| swing at code 5, mV | 317.4 | 234.1 | 261.9 | 309.5 |
-| swing at code 6, mV | 333.9 | 245.5 | 274.8 | 324.8 |
-| swing at code 7, mV | 351.1 | 258.0 | 288.7 | 340.6 |
+| swing at code 0, mV | 254.2 | 207.5 | 222.7 | 254.8 |
+| swing at code 1, mV | 270.6 | 217.4 | 233.9 | 269.3 |
+| swing at code 2, mV | 287.2 | 229.5 | 246.9 | 284.8 |
+| swing at code 3, mV | 304.6 | 241.6 | 260.5 | 301.4 |
+| swing at code 4, mV | 318.5 | 250.7 | 271.2 | 313.9 |
+| swing at code 5, mV | 336.2 | 263.1 | 285.0 | 330.3 |
+| swing at code 6, mV | 353.7 | 274.9 | 299.1 | 346.2 |
+| swing at code 7, mV | 370.7 | 286.9 | 312.7 | 362.8 |
 | read errors, codes 0 to 7 | 0 | 0 | 0 | 0 |
 
 ## Misses
@@ -79,9 +79,9 @@ No block stopped working. Every run converged, and the codes bench read every co
 
 ## Margins to watch
 
-Code 0 gives 179.3 mV at ff_hot_lv, 9 mV above the 170 mV floor and the lowest of the crossings, close to fs in the sign-off (182.6 mV in the codes bench). We read this as the cell current gaining less than the gates' speed from fast transistors at low supply and high temperature, so the replica fires relatively sooner.
+Code 0 gives 207.5 mV at ff_hot_lv, the lowest of the crossings and 37 mV above the 170 mV floor. Before the replica word line moved to the rows' gate depth it gave 179.3 mV there, close to fs in the sign-off. We read the low figure as the cell current gaining less than the gates' speed from fast transistors at low supply and high temperature, so the replica fires relatively sooner, and the two gates now in front of RWL give back more swing at exactly those corners.
 
-On the extracted lines the trim steps are 9 to 18 mV, far below the 50 mV limit, and the whole range from code 0 to code 7 stays between 179 and 351 mV, inside swing_low and swing_high at every code and crossing. The checkerboard bench, which runs the procedure, was not run at the crossings.
+On the extracted lines the trim steps are 9 to 18 mV, far below the 50 mV limit, and the whole range from code 0 to code 7 stays between 207 and 371 mV, inside swing_low and swing_high at every code and crossing. The checkerboard bench, which runs the procedure, was not run at the crossings.
 
 ## CPU time
 

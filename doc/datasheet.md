@@ -7,11 +7,11 @@
 | Process | IHP SG13G2, 1.2 V sg13_lv devices, Metal1 to Metal3 in the drawn core |
 | Supply | one VDD for array and periphery, 1.08 to 1.32 V |
 | Clock | 100 MHz |
-| Read access | 2.80 ns at slow after trim (limit 5 ns) |
+| Read access | 2.81 ns at slow after trim (limit 5 ns) |
 | Standby | 2.47 uA at fast with CLK stopped and REFEN low |
 | Area | drawn core 2,093 um2 (array and replica column), periphery estimated |
 
-Unless a figure says otherwise, it comes from the CI run of commit 75786cd on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results. Each figure is marked extracted (the drawn array and replica column as extracted, the undrawn periphery as schematic with estimated wire loads), schematic, model or logic.
+Unless a figure says otherwise, it comes from the CI run of commit 6e2805e on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results. Each figure is marked extracted (the drawn array and replica column as extracted, the undrawn periphery as schematic with estimated wire loads), schematic, model or logic.
 
 ## Introduction
 
@@ -119,30 +119,30 @@ The March C- self-test controller (rtl/march.sv) runs {w0} up(r0,w1) up(r1,w0) d
 
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| tACC, CLK to valid Q, after trim (code 1) | 1.737 | 2.801 | 1.268 | 2.228 | 2.229 | ns | extracted |
-| tACC, short read at code 0 (model bench) | 1.729 | 2.785 | 1.260 | 2.216 | 2.220 | ns | extracted |
-| tACC, timed model at code 0 | 1.721 | 2.763 | 1.257 | 2.201 | 2.205 | ns | model |
-| model against transistors, largest over codes 0, 3 and 7 | 0.48 | 0.79 | 0.41 | 0.75 | 0.66 | % | model |
+| tACC, CLK to valid Q, after trim (code 1) | 1.752 | 2.808 | 1.282 | 2.239 | 2.250 | ns | extracted |
+| tACC, short read at code 0 (model bench) | 1.744 | 2.790 | 1.274 | 2.226 | 2.241 | ns | extracted |
+| tACC, timed model at code 0 | 1.735 | 2.771 | 1.271 | 2.212 | 2.226 | ns | model |
+| model against transistors, largest over codes 0, 3 and 7 | 0.51 | 0.69 | 0.47 | 0.65 | 0.65 | % | model |
 | tCYC, cycle | 10 | 10 | 10 | 10 | 10 | ns | |
 | tSU, setup of CE, WE, A, D | | -0.034 | -0.015 | | | ns | extracted |
 | tH, hold of CE, WE, A, D | | 0.133 | 0.073 | | | ns | extracted |
-| replica bit line to half supply after RWL, code 0, replica column alone | 0.151 | 0.250 | 0.113 | | | ns | extracted |
+| replica bit line to half supply after RWL, code 0, replica column alone | 0.119 | 0.192 | 0.090 | | | ns | extracted |
 
 Setup and hold were measured pin to pin at CLK and input 50 %, each with the other side of the window held. A negative setup means the input may change that long after the edge. The two are not meant to be used together: an input that arrives at its setup limit leaves the flop's master half charged and must then stay longer than the hold limit. With the falling-edge launch, both have about 5 ns of margin at 100 MHz.
 
 ![Read access at each corner against the limit](access.png)
 
-The read-0 bit-line swing at SAE sets the sense margin. It grows with the code by 10 to 15 mV a step, so the procedure's code 1 leaves 190 to 240 mV at every corner against a window of 150 to 450 mV.
+The read-0 bit-line swing at SAE sets the sense margin. It grows with the code by 11 to 16 mV a step, so the procedure's code 1 leaves 218 to 263 mV at every corner against a window of 150 to 450 mV.
 
 ![Read-0 swing against trim code at the five corners](swing_code.png)
 
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| smallest read-0 swing at SAE, code 1 | 209.3 | 234.4 | 220.3 | 220.7 | 190.1 | mV | extracted |
-| largest read-0 swing at SAE, code 1 | 217.4 | 240.5 | 230.0 | 226.5 | 198.0 | mV | extracted |
-| swing at code 0 | 200.6 | 223.5 | 212.5 | 211.9 | 182.6 | mV | extracted |
+| smallest read-0 swing at SAE, code 1 | 235.2 | 243.4 | 254.2 | 233.8 | 217.5 | mV | extracted |
+| largest read-0 swing at SAE, code 1 | 243.1 | 249.3 | 263.3 | 239.4 | 224.8 | mV | extracted |
+| swing at code 0 | 225.4 | 230.8 | 245.9 | 225.0 | 209.4 | mV | extracted |
 | amplifier trip against VREF | | -2.34 | -2.27 | | | mV | extracted bit line |
-| precharge release after the slowest amplifier latches | 474 | 458 | 383 | 396 | 655 | ps | extracted |
+| precharge release after the slowest amplifier latches | 462 | 448 | 383 | 382 | 646 | ps | extracted |
 | write margin, mean minus 3 sigma of 40 samples | | 262.7 | | | | mV | schematic |
 
 ## Timing model
@@ -153,20 +153,20 @@ rtl/wispram_model.sv is the macro for chip simulation. Its read access is the su
 
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| energy per access, alternating checkerboard reads and writes of one word | 3.216 | 2.465 | 4.159 | 2.540 | 2.626 | pJ | extracted |
-| standby current, CLK stopped, REFEN low | | | 2.467 | | | uA | extracted |
+| energy per access, alternating checkerboard reads and writes of one word | 3.213 | 2.461 | 4.165 | 2.538 | 2.628 | pJ | extracted |
+| standby current, CLK stopped, REFEN low | | | 2.473 | | | uA | extracted |
 
-The specification sets energy at typical (limit 4 pJ) and standby at fast (limit 5 uA). At fast the energy of 4.16 pJ is above 4 pJ, since the extracted bit lines carry about three times the schematic's estimate and the supply is highest. The reference divider draws 40 uA at 1.2 V while REFEN is high, about 0.48 pJ of each cycle's energy.
+The specification sets energy at typical (limit 4 pJ) and standby at fast (limit 5 uA). At fast the energy of 4.17 pJ is above 4 pJ, since the extracted bit lines carry about three times the schematic's estimate and the supply is highest. The reference divider draws 40 uA at 1.2 V while REFEN is high, about 0.48 pJ of each cycle's energy.
 
 | Standby by block at fast | Current, uA | Source |
 |---|---|---|
 | array, 256 cells | 0.477 | extracted |
 | replica column | 0.030 | extracted |
-| periphery (flops, timing, decoder, drivers, amplifiers) | 1.943 | schematic |
+| periphery (flops, timing, decoder, drivers, amplifiers) | 1.950 | schematic |
 | reference, REFEN low | 0.016 | schematic |
-| total | 2.467 | |
+| total | 2.473 | |
 
-The periphery is over its 1.5 uA budget line of the design, while the total meets the limit. Its wide output PMOS devices leak most.
+The periphery is over its 1.5 uA budget line of the design, while the total meets the limit. The flops, the amplifiers, the bit lines leaking into the cells through the open precharge, and the drivers whose output rests low each take 0.3 to 0.6 uA of it, and a header on the low-resting drivers is the next step.
 
 ![Standby current by block at fast](standby.png)
 
@@ -178,7 +178,7 @@ The periphery is over its 1.5 uA budget line of the design, while the total meet
 | replica column, 16 tied cells and shield, 5.1 x 39.1 um | 200 | drawn, measured |
 | bitcell alone (7.14 um2 at the array pitch) | 8.92 | drawn, measured |
 | periphery devices, about 1,410 transistors at the kit's standard-cell density (1.6 um2 a transistor) | about 2,260 | estimated |
-| MIM capacitors: reference bypass (2,508), 17 amplifier samples (352), replica trim (28) | about 2,890 | estimated, may lie above the logic |
+| MIM capacitors: reference bypass (2,508), 17 amplifier samples (352), replica trim (18) | about 2,880 | estimated, may lie above the logic |
 | reference resistors (rppd, 1 um wide, 115 um long) | about 115 | estimated |
 | self-test controller, if placed beside the macro | 9,399 of cells | logic, OpenROAD |
 
@@ -192,9 +192,9 @@ The store that wispram replaces was rebuilt from the same ports (rtl/ffstore.sv)
 
 | Figure | Flip-flop store | wispram | Ratio |
 |---|---|---|---|
-| standby current at fast, uA | 29.78 | 2.467 | 12 |
-| energy per access at typical, pJ | 18.97 | 3.216 | 5.9 |
-| area, um2 | 27,918 of cells (1,277 cells) | 2,093 drawn, about 4,500 to 7,400 with the estimated periphery | about 4 to 6 |
+| standby current at fast, uA | 29.78 | 2.473 | 12 |
+| energy per access at typical, pJ | 18.97 | 3.213 | 5.9 |
+| area, um2 | 27,918 of cells (1,277 cells) | 2,093 drawn, about 4,500 to 7,300 with the estimated periphery | about 4 to 6 |
 
 Most of the store's energy goes to clocking its 272 flops and their tree on every edge, since the flow does not gate the clock. A read that changes no Q still takes 16.9 pJ there.
 
@@ -213,12 +213,12 @@ The leaf cells are xschem schematics. The bitcell, the sense amplifier and the i
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | checkerboard at typical and every corner, March C- at typical | 0 errors | 0 | met, extracted |
-| read access at slow after trim | at most 5 ns (stretch 3.5) | 2.80 ns | met, extracted |
-| read-0 swing at SAE, every corner | 150 to 450 mV | 190.1 to 240.5 mV | met, extracted |
+| read access at slow after trim | at most 5 ns (stretch 3.5) | 2.81 ns | met, extracted |
+| read-0 swing at SAE, every corner | 150 to 450 mV | 217.5 to 263.3 mV | met, extracted |
 | write margin at slow, mean - 3 sigma of 40 | at least 60 mV | 262.7 mV | met, schematic |
-| energy per access at typical | at most 4 pJ | 3.22 pJ | met, extracted |
+| energy per access at typical | at most 4 pJ | 3.21 pJ | met, extracted |
 | retention at fast | at most 5 uA (stretch 1.5) | 2.47 uA | met, stretch missed, extracted |
-| model access against the transistors, every corner | at most 15 % | 0.41 to 0.79 % | met, model against extracted |
+| model access against the transistors, every corner | at most 15 % | 0.47 to 0.69 % | met, model against extracted |
 | self-test bench, reset test, flow violations and slack | 0, 0, 0, at least 0 | 0, 0, 0, 0.563 and 0.101 ns | met, logic |
 
 ## Curves

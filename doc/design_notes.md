@@ -124,3 +124,9 @@ The first cut of the model bench gave, at slow, a trim step of 2.5 ps and 2.2 mV
 
 The first run of the self-test controller through the OpenROAD flow ended with one fanout violation: the clock tree's root drove 16 buffers, where the kit's Liberty caps every net at a fanout of 8. Lowering CTS_BUF_DISTANCE from 100 um to 50 um made the tree build more levels, and the flow now closes with no violation (`make flow`, 2026-12-26).
 
+
+## Periphery standby over its budget line
+
+The retention bench gives 1.94 uA for the periphery at fast, against the design's budget line of 1.5 uA. A copy of the deck with a 0 V source in front of every instance of wispram_core, the timing block and the decoder split it (`signoff sim` of retention at fast, 2026-12-26, on the circuits of commit 079909a): 390 nA in the 22 flops, 336 nA in the amplifiers, 305 nA in the columns, where the bit lines leak into the cells through the open precharge, 566 nA in the drivers whose output rests low in standby, and about 346 nA elsewhere. The low-resting drivers are the 32 word-line drivers (218 nA), the inv16 drivers of CLKI, PREB and SAE (76 nA each), six inv4 enable drivers (19 nA each) and the RWL driver.
+
+A first cut of the REFEN header, built and run in a working copy and not yet in the macro, puts every low-resting driver but CLKI's on a rail behind a 50u/0.25u PMOS. Each of them is driven by a stage on VDD that rests high, so its own NMOS holds its output at ground with the rail off and no clamp is needed. The rail does not collapse: it settles near 1.20 V at fast, where the header's leakage matches the drivers'. The periphery then draws 1.53 uA (2.05 uA in all), 29 nA over the line, the rail is back 0.6 ns after REFEN rises, and the header costs 54 ps of access at slow. With CLKI's driver gated as well the periphery drew 1.45 uA, but the setup and hold proof at slow then wrote inverse data into word 0: the drooping CLKI edge moved the flops' falling-input limits 40 ps later, a CE falling 140 ps after CLK left the CE flop's master half closed for about 350 ps, and the start window opened on a CEQ still high. CLKI stays on VDD. The next cut needs a narrower or longer header and the done chain's low-resting inverters behind it, and every bench again.

@@ -154,7 +154,7 @@ Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read 
 
 The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout and stops there with an error. At typical, fs and fast the replica still trips in time, the bit line falls by 694 to 753 mV at code 0, and the model agrees within 1.2 % (the fault's runs in the CI run of 6e2805e). signoff counts a fault as caught only when a row goes from pass to fail, not when its bench stops, so this fault is a listed miss in signoff/pending until the model bench turns a read that never completes into a failing figure.
 
-The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 35.4 uA at fast against the 5 uA of the row retention (`signoff sim` of retention at fast, 2026-12-26), which catches it in about a minute of CPU. With REFEN high the switch is off, so VREF sits at VDD and the reference margin that the model reads as MARGIN_MV is lost.
+The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 35.4 uA at fast against the 5 uA of the row retention (`signoff sim` of retention at fast, 2026-12-26), which catches it in about a minute of CPU. With REFEN high the switch is off, so VREF rises toward VDD, and the reference margin that the model reads as MARGIN_MV falls from 124 mV to 27 mV at typical (the model bench with the fault, 2026-12-26, outside CI).
 
 ## Layout rules
 

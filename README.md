@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 6e2805e on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for the macro, with its one unmet row and its one part not yet built in signoff/pending, and SIGNOFF PASS for the drawn core. The commits after 6e2805e change only documents and the files generated from this run (the model's parameter table and the datasheet's curves). Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
+All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 352f2fe on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF OPEN for the macro, with its one unmet row, its one part not yet built and one planted fault not counted as caught, each in signoff/pending, and SIGNOFF PASS for the drawn core. The commits after 352f2fe change only documents and the files generated from this run (the model's parameter table and the datasheet's curves). The CI run of 6e2805e, whose circuits and benches are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
 Each figure is marked extracted, schematic, model or logic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 
@@ -86,7 +86,7 @@ The design review's rows and our own, from the same run, all on the extracted ar
 | retention_periphery, uA | at most 1.5 | - | - | 1.950 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
-The planted circuit fault (a bitcell pull-up stronger than its access device) was caught by write_margin in the same run, and the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The violation count is the router's DRC count plus the final report's timing and electrical counts. The kit's KLayout DRC of the routed block, run once outside CI on 2026-12-26, found 15 errors, all of density and coverage rules (for example M1.j, AFil.g, TM1.c), which fill at chip level clears, and none of width or spacing. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
+In the same run the planted circuit faults were caught, a bitcell pull-up stronger than its access device by write_margin and the reference's footer switch placed as a PMOS by retention, and so was the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The replica's fixed load at ten times its area was not counted as caught and stands in signoff/pending as a listed miss (the model section below). The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The violation count is the router's DRC count plus the final report's timing and electrical counts. The kit's KLayout DRC of the routed block, run once outside CI on 2026-12-26, found 15 errors, all of density and coverage rules (for example M1.j, AFil.g, TM1.c), which fill at chip level clears, and none of width or spacing. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
 
@@ -150,9 +150,9 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 | replica | T1's inverters, the replica word line's delay pair, gate and driver, the replica column with its precharge and trim load, the trip inverter and the SAE gates and driver with 17 amplifiers on SAE, one slot a code | T_REPLICA (T1 to SAE at code 0, less T1 to WL0) and T_TRIM_STEP, fitted over codes 0, 3 and 7; SWING0_MV and SWING_STEP_MV from bl0's discharge at each code's SAE time |
 | amplifier | one amplifier on the extracted bl0 with the real reference and SAE driver, the line taken to each code's swing by a current and left floating | T_RESOLVE, T_OUT (the slower of read 0 and read 1), MARGIN_MV (the swing at which it flips) |
 
-Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 6e2805e the model's access lay within 0.7 % of the transistors' at every corner and code (1.735 against 1.744 ns at typical and code 0, 2.771 against 2.790 ns at slow), the model always slightly the faster.
+Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 352f2fe the model's access lay within 0.7 % of the transistors' at every corner and code (1.735 against 1.744 ns at typical and code 0, 2.771 against 2.790 ns at slow), the model always slightly the faster.
 
-The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout and stops there with an error. At typical, fs and fast the replica still trips in time, the bit line falls by 694 to 753 mV at code 0, and the model agrees within 1.2 % (the fault's runs in the CI run of 6e2805e). signoff counts a fault as caught only when a row goes from pass to fail, not when its bench stops, so this fault is a listed miss in signoff/pending until the model bench turns a read that never completes into a failing figure.
+The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read completes, while the model, which has no timeout, would still give a long but valid access. The model bench checks that every code's sense instant falls before the word-line bench's timeout and stops there with an error. At typical, fs and fast the replica still trips in time, the bit line falls by 694 to 753 mV at code 0, and the model agrees within 1.2 % (the fault's runs in the CI run of 352f2fe). signoff counts a fault as caught only when a row goes from pass to fail, not when its bench stops, so this fault is a listed miss in signoff/pending until the model bench turns a read that never completes into a failing figure.
 
 The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 35.4 uA at fast against the 5 uA of the row retention (`signoff sim` of retention at fast, 2026-12-26), which catches it in about a minute of CPU. With REFEN high the switch is off, so VREF rises toward VDD, and the reference margin that the model reads as MARGIN_MV falls from 124 mV to 27 mV at typical (the model bench with the fault, 2026-12-26, outside CI).
 
@@ -195,23 +195,24 @@ The checkerboard, sense, codes, power-up, setup and hold and every trim search h
 
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
-CPU time of each bench in the CI run of commit 75786cd that the results come from (ngspice's own elapsed time of every run, summed over each run's folder; vref_settle and the drawn core's decks print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
+CPU time of each bench in the CI run of commit 352f2fe that the results come from (ngspice's own elapsed time of every run, summed over each run's folder; vref_settle and the drawn core's decks print none and are counted by their file times; every ngspice run is single-threaded), against the plan's budget:
 
 | Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
 |---|---|---|---|---|
-| march (trim at two temperatures, then six parts) | 8 | 88.3 | 16.9 | 100 (longest part 20) |
-| checkerboard, five corners, with trim runs | 15 | 96.6 | 16.7 | 90 |
-| sense, ten samples, with trim runs | 30 | 57.9 | 2.2 | 70 |
-| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 75 | 39.3 | 3.4 | 50 |
-| setup_hold, slow and fast | 8 | 14.2 | 2.8 | 20 |
-| model, five corners (word line, replica, amplifier, short read) | 20 | 18.9 | 2.3 | 25 |
+| march (trim at two temperatures, then six parts) | 8 | 82.6 | 16.1 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 90.8 | 15.5 | 90 |
+| sense, ten samples, with trim runs | 30 | 52.2 | 2.1 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin | 75 | 36.6 | 3.2 | 50 |
+| setup_hold, slow and fast | 8 | 12.7 | 2.5 | 20 |
+| model, five corners (word line, replica, amplifier, short read) | 20 | 17.4 | 2.1 | 25 |
 | drawn core's rows (signoff/core.toml), three corners | 6 | 0.6 | 0.2 | 20, with the logic flow |
 | bist, bist_reset (Icarus), bist_flow (OpenROAD, two threads) | 3 | about 2.2 | 2.0 wall | in the line above |
-| all benches | 165 | about 318 | 16.9 | 375 (cap 380) |
+| planted faults: write margin at slow, retention at fast, the model bench at five corners, bist | 58 | about 14 | 1.8 | none |
+| all benches | 223 | about 309 | 16.1 | 375 (cap 380) |
 
-The checkerboard runs 7 core-minutes over its line, on the extracted array's heavier lines, and the whole stays about 60 core-minutes inside the plan. The flow's CPU time was measured with `time` on `signoff sim` of the three logic benches (2026-12-26): 1.9 minutes of user and 0.3 of system time for 1.7 minutes of wall time, nearly all of it the flow. The sign-off of signoff/wispram.toml took 53.1 minutes of wall time (3,187 s), that of signoff/core.toml 19 s, and the whole of CI 53.9 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.9 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 29 minutes: its trim (3.4 minutes), then four 32-operation parts side by side (16.9 minutes), then the two 16-operation parts (8.7 minutes). The checkerboard at four corners ran first beside it, then the fifth corner, the model bench and the mismatch samples, and trim_start and the setup and hold bench at slow ended last.
+The checkerboard runs about 1 core-minute over its line, on the extracted array's heavier lines, and the whole stays about 65 core-minutes inside the plan. The plan sets no line for the planted faults, which it aims at short benches. The model's replica-load fault costs the most of them, 11.4 core-minutes, because at typical, fs and fast the model bench runs to its end. The flow's CPU time was measured with `time` on `signoff sim` of the three logic benches (2026-12-26): 1.9 minutes of user and 0.3 of system time for 1.7 minutes of wall time, nearly all of it the flow. The sign-off of signoff/wispram.toml took 60.8 minutes of wall time (3,647 s: 49.3 minutes of rows, then 11.5 minutes of planted faults, which signoff runs one corner at a time), that of signoff/core.toml 18 s, and the whole of CI 61.5 minutes, against a budget of 80 minutes on 8 cores, and no ngspice process ran longer than 16.1 minutes, against 30. CI runs four of the march's six parts at once (half the cores) and gives signoff `-j 5`, since signoff counts the march as one job, so that at most eight ngspice processes run together. The march took 27.5 minutes: its trim (3.6 minutes), then four 32-operation parts side by side (16.1 minutes), then the two 16-operation parts (7.8 minutes). The checkerboard at four corners ran first beside it, then the fifth corner, the model bench and the mismatch samples, and trim_start and the setup and hold bench at slow ended last.
 
-A 2-core machine cannot fit CI's 120 minutes: about 318 core-minutes on two cores is over two and a half hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
+A 2-core machine cannot fit CI's 120 minutes: about 309 core-minutes on two cores is over two and a half hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
 
 ## Repository
 

@@ -11,7 +11,7 @@
 | Standby | 2.47 uA at fast with CLK stopped and REFEN low |
 | Area | drawn core 2,093 um2 (array and replica column), periphery estimated |
 
-Unless a figure says otherwise, it comes from the CI run of commit 6e2805e on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results. Each figure is marked extracted (the drawn array and replica column as extracted, the undrawn periphery as schematic with estimated wire loads), schematic, model or logic.
+Unless a figure says otherwise, it comes from the CI run of commit 352f2fe on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results. Each figure is marked extracted (the drawn array and replica column as extracted, the undrawn periphery as schematic with estimated wire loads), schematic, model or logic.
 
 ## Introduction
 

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots results-tables sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -78,6 +78,11 @@ model-table:
 # the datasheet's curves from a recorded sign-off run (RUN, LABEL names it)
 datasheet-plots:
 	$(PYTHON) doc/datasheet_plots.py $(RUN) "$(LABEL)"
+
+# the results tables of README.md and doc/datasheet.md from the same run and the drawn core's (CORE)
+CORE ?= build/signoff/core
+results-tables:
+	$(PYTHON) doc/results_tables.py $(RUN) $(CORE) "$(LABEL)"
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

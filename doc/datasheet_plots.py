@@ -2,8 +2,6 @@
 """Writes the datasheet's curves (doc/swing_code.png, doc/access.png, doc/standby.png) from one sign-off run.
 The PNGs are generated: run `make datasheet-plots RUN=... LABEL=...` and commit them with the run named."""
 
-import csv
-import re
 import shutil
 import subprocess
 import sys
@@ -11,33 +9,15 @@ import tempfile
 from pathlib import Path
 
 DOC = Path(__file__).resolve().parent
+sys.path.insert(0, str(DOC.parent / "benches"))
+from run_figures import RunError, Values, bench_log, printed  # noqa: E402
+
 CORNERS = ("typ", "slow", "fast", "sf", "fs")
 COLOURS = {"typ": "#222222", "slow": "#1f5fbf", "fast": "#c0392b", "sf": "#2e8b57", "fs": "#b8860b"}
 BLOCKS = (("array", "retention_array"), ("replica", "retention_replica"), ("periphery", "retention_periphery"),
           ("reference", "retention_reference"))
 WIDTH, HEIGHT = 640, 400
 LEFT, RIGHT, TOP, BOTTOM = 70, 130, 40, 60
-
-
-def printed(log):
-    """{name: value} of a bench's 'name = number' lines."""
-    if not log.exists():
-        sys.exit(f"datasheet_plots: {log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def rows(path):
-    """{(row, where): value} of the run's values.csv."""
-    if not path.exists():
-        sys.exit(f"datasheet_plots: {path} is missing")
-    with path.open() as handle:
-        return {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(handle)}
-
 
 
 def quoted(text):
@@ -127,17 +107,19 @@ class Chart:
         if not path.exists():
             sys.exit(f"datasheet_plots: convert wrote no {path}")
 
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: datasheet_plots.py RUN_DIR LABEL")
-    spec, label = Path(sys.argv[1]) / "spec", sys.argv[2]
+    run, label = Path(sys.argv[1]), sys.argv[2]
     if not shutil.which("convert"):
         sys.exit("datasheet_plots: ImageMagick's convert is not installed")
-    values = rows(spec / "values.csv")
+    values = Values(run / "spec" / "values.csv")
+    standby = {row: values.single(row, "fast") for _, row in BLOCKS}
     work = Path(tempfile.mkdtemp())
 
     # Read-0 swing at each code, from the codes bench
-    swings = {corner: printed(spec / "codes" / corner / "command.log") for corner in CORNERS}
+    swings = {corner: printed(bench_log(run, "codes", corner)) for corner in CORNERS}
     chart = Chart("Read-0 bit-line swing at SAE against trim code", "TRIM code", "swing, mV", (-0.3, 7.3), (100, 500))
     chart.yticks(50)
     chart.xticks([(code, str(code)) for code in range(8)])
@@ -149,7 +131,7 @@ def main():
     chart.write(DOC / "swing_code.png", work)
 
     # Access at each corner, from the checkerboard at the code that the trim procedure chose
-    access = {corner: printed(spec / "checkerboard" / corner / "command.log")["access_ns"] for corner in CORNERS}
+    access = {corner: printed(bench_log(run, "checkerboard", corner))["access_ns"] for corner in CORNERS}
     chart = Chart("Read access, CLK to valid Q, after trim", "corner", "access, ns", (-0.6, 4.6), (0, 6))
     chart.yticks(1)
     chart.xticks([(index, corner) for index, corner in enumerate(CORNERS)])
@@ -161,19 +143,19 @@ def main():
     chart.write(DOC / "access.png", work)
 
     # Standby current by block at fast
-    missing = [row for _, row in BLOCKS if (row, "fast") not in values]
-    if missing:
-        sys.exit(f"datasheet_plots: values.csv has no {', '.join(missing)} at fast")
     chart = Chart("Standby current by block at fast (ff, 1.32 V, 105 C)", "block", "current, uA", (-0.6, 3.6), (0, 2.5))
     chart.yticks(0.5)
     chart.xticks([(index, name) for index, (name, _) in enumerate(BLOCKS)])
     for index, (_, row) in enumerate(BLOCKS):
-        chart.bar(index, values[(row, "fast")], 0.6, "#1f5fbf")
-    chart.legend("#1f5fbf", f"total {sum(values[(row, 'fast')] for _, row in BLOCKS):.2f} uA")
+        chart.bar(index, standby[row], 0.6, "#1f5fbf")
+    chart.legend("#1f5fbf", f"total {sum(standby.values()):.2f} uA")
     chart.note(label)
     chart.write(DOC / "standby.png", work)
     shutil.rmtree(work)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        sys.exit(f"datasheet_plots: {error}")

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Writes the timed model's parameters at each corner, from a recorded sign-off run, as SystemVerilog macros."""
 
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from run_figures import RunError, bench_log, printed  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast", "sf", "fs")
 FIGURES = {
@@ -13,28 +15,13 @@ FIGURES = {
 }
 
 
-def figures(log):
-    """{name: value} of the 'name = number' lines that a bench printed."""
-    if not log.exists():
-        sys.exit(f"model_corners: {log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"model_corners: {log}: {line!r} is not a number")
-    return found
-
-
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: model_corners.py RUN_DIR LABEL")
-    spec, label = Path(sys.argv[1]) / "spec", sys.argv[2]
+    run, label = Path(sys.argv[1]), sys.argv[2]
 
     # The setup and hold bench runs at slow and fast only; the other corners take the wider window of the two.
-    windows = {corner: figures(spec / "setup_hold" / corner / "command.log") for corner in ("slow", "fast")}
+    windows = {corner: printed(bench_log(run, "setup_hold", corner)) for corner in ("slow", "fast")}
     widest = {name: max(window[name] for window in windows.values()) for name in ("setup_ns", "hold_ns")}
 
     lines = [
@@ -46,7 +33,7 @@ def main():
         "",
     ]
     for corner in CORNERS:
-        found = figures(spec / "model" / corner / "command.log")
+        found = printed(bench_log(run, "model", corner))
         missing = [figure for figure in FIGURES.values() if figure not in found]
         if missing:
             sys.exit(f"model_corners: the model bench at {corner} printed no {', '.join(missing)}")
@@ -59,4 +46,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        sys.exit(f"model_corners: {error}")

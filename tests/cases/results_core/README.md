@@ -1,0 +1,1 @@
+Test case of doc/results_tables.py, not a sign-off run: made-up figures for the rows of signoff/core.toml.

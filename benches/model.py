@@ -401,20 +401,33 @@ def latch_preset(word, vdd):
 
 
 def read_access(table, ops, vdd, initial):
-    """{code: CLK at 50 % to the last Q bit within 10 % of its final level} for each read, every bit of which must
-    change."""
+    """{code: CLK at 50 % to the last Q bit within 10 % of its final level} for each read. A read has no access
+    (None) unless every Q bit moves from the other level to within 10 % of the stored word's level by the next edge."""
     found = {}
-    for cycle, _, _ in sram.expected_reads(ops, initial):
+    for cycle, _, word in sram.expected_reads(ops, initial):
         begin, end = sram.edge_time(cycle), sram.edge_time(cycle + 1)
         edge = rising(table, "v(clk)", vdd, begin - sram.PERIOD / 4, begin + sram.PERIOD / 4)
-        latest = edge
+        latest, complete = edge, True
         for bit in range(BITS):
             name = f"v(q{bit})"
+            level = vdd if word >> bit & 1 else 0.0
             before, final = sram.value_at(table, name, edge), sram.value_at(table, name, end)
-            if abs(final - before) < vdd / 2:
-                raise BenchError(f"Q{bit} did not change in the read of cycle {cycle}")
+            if abs(before - level) < vdd / 2 or abs(final - level) > 0.1 * vdd:
+                complete = False
+                continue
             latest = max(latest, sram._settled(table, name, final, 0.1 * vdd, edge, end))
-        found[ops[cycle].trim] = latest - edge
+        found[ops[cycle].trim] = latest - edge if complete else None
+    return found
+
+
+def read_swings(table, ops, vdd, real, initial):
+    """{code: the smallest real read-0 swing at SAE, in mV}, None for a read in which SAE never fires."""
+    found = {}
+    for cycle, address, word in sram.expected_reads(ops, initial):
+        fire = sram.crossing(table, f"v({sram.PREFIX}sae)", vdd / 2, sram.edge_time(cycle), sram.edge_time(cycle + 1))
+        found[ops[cycle].trim] = None if fire is None else min(
+            1000 * (vdd - sram.value_at(table, f"v({sram.PREFIX}bl{bit})", fire))
+            for bit in range(BITS) if (address, bit) in real and not word >> bit & 1)
     return found
 
 
@@ -433,24 +446,25 @@ def short_read(paths, vdd, temp, folder):
             raise BenchError(f"Q{bit} lost its .ic level before the first read")
     errors, _ = sram.count_errors(table, ops, vdd, real, initial=BACKGROUND)
     access = read_access(table, ops, vdd, BACKGROUND)
-    by_read = sram.read_swings(table, ops, vdd, real, initial=BACKGROUND)
-    swings = {ops[cycle].trim: min(values) for cycle, values in by_read.items()}
+    swings = read_swings(table, ops, vdd, real, BACKGROUND)
     return {"access": access, "errors": errors, "swings": swings, "log": folder / "read" / "read.log"}
 
 
 # the model in Icarus
 
 
-ACCESS_LINE = re.compile(r"access code=(\d+) ns=(\d+\.\d+) q=([0-9a-fA-FxXzZ]{4}) expected=([0-9a-fA-F]{4})")
+ACCESS_LINE = re.compile(r"access code=(\d+) ns=(\d+\.\d+|none) q=([0-9a-fA-FxXzZ]{4}) expected=([0-9a-fA-F]{4})")
+MODEL_NOTE = re.compile(r"wispram_model_tb\.dut: access at \d+\.\d+ ns: \S.*")
 
 
 def parse_model(text, codes=CODES):
-    """{code: access in ns} from the wrapper's output. Every read must return its word, every code must appear once
-    and the wrapper must finish. A line from the model itself is a flagged access, and any other line fails."""
+    """{code: access in ns} from the wrapper's output, None for a read that returns X or a wrong word, or whose Q
+    never moves in time. Every code must appear once and the wrapper must finish. The model's own notes on an access
+    (low swing, a violation) are passed over, since the read's line shows what they did to Q."""
     found, finished = {}, False
     for line in text.splitlines():
         line = line.strip()
-        if not line or re.search(r": \$finish called at \d+", line):
+        if not line or re.search(r": \$finish called at \d+", line) or MODEL_NOTE.fullmatch(line):
             continue
         if line == "model done":
             finished = True
@@ -458,9 +472,10 @@ def parse_model(text, codes=CODES):
         match = ACCESS_LINE.fullmatch(line)
         if not match:
             raise BenchError(f"the model's output has an unexpected line: {line}")
-        code, value, got, expected = int(match[1]), float(match[2]), match[3].lower(), match[4].lower()
-        if got != expected:
-            raise BenchError(f"the model read {got} for {expected} at code {code}")
+        code, got, expected = int(match[1]), match[3].lower(), match[4].lower()
+        if match[2] == "none" and got == expected:
+            raise BenchError(f"the model's Q held {got} at code {code} without moving, though every read flips it")
+        value = float(match[2]) if match[2] != "none" and got == expected else None
         if code in found:
             raise BenchError(f"the model reported code {code} twice")
         found[code] = value
@@ -469,6 +484,24 @@ def parse_model(text, codes=CODES):
     if not finished:
         raise BenchError("the model's wrapper did not finish")
     return found
+
+
+def agreement(transistors, model):
+    """{code: |model - transistors| / transistors in %} from two {code: access in ns, or None for a read that does
+    not complete}. A read that only one side completes scores 100 %, and a code that neither completes fails, since
+    there is nothing to compare."""
+    if set(transistors) != set(model):
+        raise BenchError(f"the transistors read codes {sorted(transistors)} and the model {sorted(model)}")
+    errors = {}
+    for code in sorted(transistors):
+        measured, modelled = transistors[code], model[code]
+        if measured is None and modelled is None:
+            raise BenchError(f"neither the transistors nor the model complete the read at code {code}")
+        if measured is None or modelled is None:
+            errors[code] = 100.0
+        else:
+            errors[code] = 100 * abs(modelled - measured) / measured
+    return errors
 
 
 def run_model(parameters, folder):
@@ -500,12 +533,11 @@ def main():
     wordline = wordline_bench(paths, reduced_path, vdd, temp, folder)
     replica = replica_bench(paths, vdd, temp, folder)
 
-    # Each code's swing is bl0's fall in the word-line bench at the time the replica bench puts SAE after T1.
+    # Each code's swing is bl0's fall in the word-line bench at the time the replica bench puts SAE after T1. A code
+    # whose SAE comes after the timeout closed WL0 takes the swing at the close, where the cell stops pulling bl0.
     block_swings = {}
     for code in CODES:
-        when = wordline["start"] + replica["delays"][code]
-        if when >= wordline["closed"]:
-            raise BenchError(f"code {code} puts SAE after the word-line bench's timeout closed WL0")
+        when = min(wordline["start"] + replica["delays"][code], wordline["closed"])
         block_swings[code] = 1000 * (vdd - sram.value_at(wordline["table"], "v(bl0)", when))
 
     amplifier = amplifier_bench(paths, reduced_path, vdd, temp, block_swings, folder)
@@ -539,29 +571,30 @@ def main():
     }
     model = run_model(parameters, folder)
 
-    access = {code: 1e9 * read["access"][code] for code in CODES}
-    errors = {code: 100 * abs(model[code] - access[code]) / access[code] for code in CODES}
+    access = {code: None if read["access"][code] is None else 1e9 * read["access"][code] for code in CODES}
+    errors = agreement(access, model)
     logs = [wordline["log"], replica["log"], amplifier["log"], read["log"]]
     cpu = [sram.cpu_seconds(Path(log).read_text()) for log in logs]
     print(f"# ngspice CPU, s: word line {cpu[0]:.1f}, replica {cpu[1]:.1f}, amplifier {cpu[2]:.1f}, read {cpu[3]:.1f}")
 
+    # a read that does not complete has no time or swing to print, and its code already scores 100 %
     figures = {f"{name.lower()}{'_ns' if name.startswith('T_') else ''}": value for name, value in parameters.items()}
     for code in CODES:
         figures[f"replica{code}_ns"] = 1e9 * replica["delays"][code]
         figures[f"block_swing{code}_mv"] = block_swings[code]
         figures[f"amp_swing{code}_mv"] = amplifier["reached"][code]
-        figures[f"read_swing{code}_mv"] = read["swings"][code]
-        figures[f"access{code}_ns"] = access[code]
-        figures[f"model{code}_ns"] = model[code]
+        reads = {f"read_swing{code}_mv": read["swings"][code], f"access{code}_ns": access[code],
+                 f"model{code}_ns": model[code]}
+        figures |= {name: value for name, value in reads.items() if value is not None}
         figures[f"error{code}_pct"] = errors[code]
     figures |= {
+        "transistor_incomplete": sum(access[code] is None for code in CODES),
+        "model_incomplete": sum(model[code] is None for code in CODES),
         "read_errors": read["errors"],
         "cpu_s": sum(cpu),
         "error_pct": max(errors.values()),
     }
     sram.report(figures)
-    if read["errors"]:
-        raise BenchError(f"the short read got {read['errors']} bits wrong")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Tests of the model bench: its fits, the trip, the read access and the model wrapper's output."""
 
+import json
 import sys
 import unittest
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+CASES = HERE / "cases"
 sys.path.insert(0, str(HERE.parent / "benches"))
 import model  # noqa: E402
 import sram  # noqa: E402
@@ -61,6 +63,11 @@ class ReadAccess(unittest.TestCase):
     def setUp(self):
         self.ops = model.read_ops()
         self.settle = {0: 1.5e-9, 3: 1.6e-9, 7: 1.8e-9}
+        self.table = self.build()
+
+    def build(self, late=None):
+        """late: {code: extra delay of bit 5 in that read}."""
+        late = {code: 0.1e-9 for code in model.CODES} | (late or {})
         word = model.BACKGROUND[model.WORD]
         end = sram.edge_time(len(self.ops) + 1)
         clock = [(0.0, 0.0)]
@@ -73,13 +80,12 @@ class ReadAccess(unittest.TestCase):
             level = 1 - (word >> bit & 1)
             points = [(0.0, level * VDD)]
             for cycle, code in reads:
-                late = 0.1e-9 if bit == 5 else 0.0
-                change = sram.edge_time(cycle) + self.settle[code] + late
+                change = sram.edge_time(cycle) + self.settle[code] + (late[code] if bit == 5 else 0.0)
                 points += [(change - 0.2e-9, level * VDD), (change, (1 - level) * VDD)]
                 level = 1 - level
             signals[f"v(q{bit})"] = points + [(end, level * VDD)]
         times = sorted({t for points in signals.values() for t, _ in points} | {sram.edge_time(c) for c in range(8)})
-        self.table = ramp_table(signals, [t for t in times if t <= end])
+        return ramp_table(signals, [t for t in times if t <= end])
 
     def test_known_access(self):
         found = model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
@@ -88,8 +94,37 @@ class ReadAccess(unittest.TestCase):
             # the last bit reaches 10 % of its final level 20 ps before it ends its ramp
             self.assertAlmostEqual(found[code], self.settle[code] + 0.1e-9 - 0.02e-9, delta=2e-12)
 
-    def test_bit_that_holds_fails(self):
+    def test_bit_past_the_cycle(self):
+        # bit 5 of the code 3 read moves 11 ns after its edge, in the write cycle that follows
+        table = self.build(late={3: 11e-9 - self.settle[3]})
+        found = model.read_access(table, self.ops, VDD, model.BACKGROUND)
+        self.assertIsNone(found[3])
+        self.assertAlmostEqual(found[0], self.settle[0] + 0.08e-9, delta=2e-12)
+        self.assertAlmostEqual(found[7], self.settle[7] + 0.08e-9, delta=2e-12)
+
+    def test_bit_that_holds(self):
+        # Q3 stays high, so it is wrong in the code 3 read and never moves in the other two
         self.table["v(q3)"] = [VDD] * len(self.table["time"])
+        found = model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
+        self.assertEqual(found, {code: None for code in model.CODES})
+
+    def test_bit_short_of_its_level(self):
+        # Q3 ends the code 3 read at 20 % of VDD, outside the 10 % band around 0 V
+        times, values = self.table["time"], self.table["v(q3)"]
+        begin, end = sram.edge_time(2), sram.edge_time(3)
+        self.table["v(q3)"] = [max(value, 0.2 * VDD) if begin < time <= end else value
+                               for time, value in zip(times, values)]
+        found = model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
+        self.assertIsNone(found[3])
+        self.assertIsNotNone(found[0])
+
+    def test_missing_bit_fails(self):
+        del self.table["v(q9)"]
+        with self.assertRaises(BenchError):
+            model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
+
+    def test_no_clock_edge_fails(self):
+        self.table["v(clk)"] = [0.0] * len(self.table["time"])
         with self.assertRaises(BenchError):
             model.read_access(self.table, self.ops, VDD, model.BACKGROUND)
 
@@ -158,42 +193,88 @@ class Amplifier(unittest.TestCase):
             model.amplifier_times(table, slots, starts, VDD)
 
 
-GOOD = """access code=0 ns=1.8123 q=aaaa expected=aaaa
-access code=3 ns=1.9012 q=5555 expected=5555
-access code=7 ns=2.0500 q=aaaa expected=aaaa
-model done
-benches/model_tb.sv:94: $finish called at 209990 (1ps)
-"""
+def model_output(name):
+    return (CASES / name).read_text()
 
 
 class ModelOutput(unittest.TestCase):
     def test_known_answer(self):
-        self.assertEqual(model.parse_model(GOOD), {0: 1.8123, 3: 1.9012, 7: 2.05})
+        self.assertEqual(model.parse_model(model_output("model_reads.log")), {0: 1.8123, 3: 1.9012, 7: 2.05})
+
+    def test_unknown_read(self):
+        # low swing at code 0: the model notes it and Q goes X in the untimed read, so it stays X
+        self.assertEqual(model.parse_model(model_output("model_reads_x.log")), {0: None, 3: 2.05, 7: 2.25})
+
+    def test_late_reads(self):
+        # Q moves after the falling edge at codes 3 and 7, so it holds the word before
+        self.assertEqual(model.parse_model(model_output("model_reads_late.log")), {0: 4.6, 3: None, 7: None})
+
+    def test_wrong_word(self):
+        text = model_output("model_reads.log").replace("q=5555", "q=5575")
+        self.assertEqual(model.parse_model(text), {0: 1.8123, 3: None, 7: 2.05})
 
     def test_garbled_line(self):
         with self.assertRaises(BenchError):
-            model.parse_model(GOOD.replace("ns=1.9012", "ns=1,9012"))
+            model.parse_model(model_output("model_reads_garbled.log"))
 
-    def test_unknown_read(self):
+    def test_garbled_note(self):
+        text = "wispram_model_tb.dut: access at 1,45 ns: TRIM 000\n" + model_output("model_reads.log")
         with self.assertRaises(BenchError):
-            model.parse_model(GOOD.replace("q=5555", "q=xxxx"))
+            model.parse_model(text)
 
-    def test_flagged_access(self):
-        flagged = "wispram_model_tb.dut: access at 175.000 ns: TRIM 000 gives 120.0 mV of swing\n" + GOOD
+    def test_held_word(self):
+        # Q cannot hold the expected word unmoved, since every read flips every bit
         with self.assertRaises(BenchError):
-            model.parse_model(flagged)
+            model.parse_model(model_output("model_reads.log").replace("ns=2.0500", "ns=none"))
 
     def test_missing_code(self):
+        text = "\n".join(line for line in model_output("model_reads.log").splitlines() if "code=7" not in line)
         with self.assertRaises(BenchError):
-            model.parse_model("\n".join(line for line in GOOD.splitlines() if "code=7" not in line))
+            model.parse_model(text)
 
-    def test_no_change(self):
+    def test_repeated_code(self):
+        text = model_output("model_reads.log").replace("code=7", "code=3")
         with self.assertRaises(BenchError):
-            model.parse_model(GOOD.replace("ns=2.0500", "ns=none"))
+            model.parse_model(text)
 
     def test_unfinished(self):
         with self.assertRaises(BenchError):
-            model.parse_model(GOOD.replace("model done", ""))
+            model.parse_model(model_output("model_reads.log").replace("model done", ""))
+
+
+class Agreement(unittest.TestCase):
+    def setUp(self):
+        self.cases = json.loads((CASES / "model_agreement.json").read_text())["cases"]
+
+    def accesses(self, case):
+        return ({int(code): value for code, value in case["transistors"].items()},
+                {int(code): value for code, value in case["model"].items()})
+
+    def test_known_answers(self):
+        for name, case in self.cases.items():
+            if case.get("fails"):
+                continue
+            with self.subTest(name):
+                errors = model.agreement(*self.accesses(case))
+                self.assertEqual(sorted(errors), [int(code) for code in case["errors"]])
+                for code, value in case["errors"].items():
+                    self.assertAlmostEqual(errors[int(code)], value, places=9)
+                self.assertAlmostEqual(max(errors.values()), case["worst"], places=9)
+
+    def test_nothing_to_compare(self):
+        for name, case in self.cases.items():
+            if not case.get("fails"):
+                continue
+            with self.subTest(name), self.assertRaises(BenchError):
+                model.agreement(*self.accesses(case))
+
+    def test_every_branch_covered(self):
+        kinds = set()
+        for case in self.cases.values():
+            transistors, modelled = self.accesses(case)
+            for code in set(transistors) & set(modelled):
+                kinds.add((transistors[code] is None, modelled[code] is None))
+        self.assertEqual(kinds, {(False, False), (False, True), (True, False), (True, True)})
 
 
 if __name__ == "__main__":

@@ -106,7 +106,7 @@ def deck(vdd, temp, code, element, cells):
         *sram.preset(cells, background(before), vdd),
         ".save " + " ".join(CONTROL_SAVES + storage),
         # a 1 ns step ceiling: the edges set the step in every access, and idle stretches need no finer one
-        f".tran 1n {sram.ps(stop)}",
+        f".tran 1n {sram.ps(stop)} uic",
         # The cells are read at two instants only, so they are written on the 1 ns grid to keep the file small
         *sram.control(CONTROL_SAVES, after=["linearize " + " ".join(storage), "wrdata cells.txt " + " ".join(storage)]),
         ".end",

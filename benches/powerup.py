@@ -12,9 +12,6 @@ from sram import Op  # noqa: E402
 LINES = [f"wl{row}" for row in range(sram.WORDS)] + [f"wl2_{row}" for row in range(sram.WORDS)]
 LATCH = sram.PREFIX + "xtim."
 FLOP = sram.PREFIX + "xfwe."
-# The supply starts at 0 V, so the run starts from the .ic levels with every other node at 0 V and no operating
-# point (uic). The operating point that the .ic lines forced at 0 V supply was singular to KLU at slow, and on the
-# extracted array it failed under the sparse solver too and fell back to a transient one.
 
 
 def initial(active, write):
@@ -40,7 +37,7 @@ def main():
         for write in (0, 1):
             name = f"act{active}_we{write}"
             table = sram.run(sram.deck(f"power-up with ACT {active} and WE {write}", ops, vdd, temp, 0,
-                                       extra_saves=saves, extra=initial(active, write), uic=True), folder / name, "powerup")
+                                       extra_saves=saves, extra=initial(active, write)), folder / name, "powerup")
             # The state took hold if ACT followed the rising supply. An access woken in high can run and end while
             # the supply is still low, so ACT against the supply of the moment is the evidence, not PREB.
             times, act, supply = table["time"], sram.column(table, f"v({LATCH}act)"), sram.column(table, "v(vdd)")

@@ -10,6 +10,24 @@ xdut clk ce we a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + trim0 trim1 trim2 refen vdda vddr vddp vddv 0 wispram_core
 
+* output latches holding the inverse of word 0
+.ic v(xdut.xsa0.ql)={vdd} v(xdut.xsa0.qlb)={0}
+.ic v(xdut.xsa1.ql)={0} v(xdut.xsa1.qlb)={vdd}
+.ic v(xdut.xsa2.ql)={vdd} v(xdut.xsa2.qlb)={0}
+.ic v(xdut.xsa3.ql)={0} v(xdut.xsa3.qlb)={vdd}
+.ic v(xdut.xsa4.ql)={vdd} v(xdut.xsa4.qlb)={0}
+.ic v(xdut.xsa5.ql)={0} v(xdut.xsa5.qlb)={vdd}
+.ic v(xdut.xsa6.ql)={vdd} v(xdut.xsa6.qlb)={0}
+.ic v(xdut.xsa7.ql)={0} v(xdut.xsa7.qlb)={vdd}
+.ic v(xdut.xsa8.ql)={vdd} v(xdut.xsa8.qlb)={0}
+.ic v(xdut.xsa9.ql)={0} v(xdut.xsa9.qlb)={vdd}
+.ic v(xdut.xsa10.ql)={vdd} v(xdut.xsa10.qlb)={0}
+.ic v(xdut.xsa11.ql)={0} v(xdut.xsa11.qlb)={vdd}
+.ic v(xdut.xsa12.ql)={vdd} v(xdut.xsa12.qlb)={0}
+.ic v(xdut.xsa13.ql)={0} v(xdut.xsa13.qlb)={vdd}
+.ic v(xdut.xsa14.ql)={vdd} v(xdut.xsa14.qlb)={0}
+.ic v(xdut.xsa15.ql)={0} v(xdut.xsa15.qlb)={vdd}
+
 * one supply a block
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddr vddr 0 pwl(0 0 20n {vdd})
@@ -17,14 +35,15 @@ vddp vddp 0 pwl(0 0 20n {vdd})
 vddv vddv 0 pwl(0 0 20n {vdd})
 
 * One write of word 0's checkerboard 100 ns after the ramp, so that the last access is a write
-* and the WE flop holds 1; then CE and REFEN fall and CLK stays low.
-vclk clk_src 0 pwl(0 0 124.95n 0 125.05n {vdd} 129.95n {vdd} 130.05n 0)
+* and the WE flop holds 1; then CE and REFEN fall and CLK stays low. REFEN rises again at 4 us,
+* and word 0 is read 100 ns later, into output latches set to its inverse.
+vclk clk_src 0 pwl(0 0 124.95n 0 125.05n {vdd} 129.95n {vdd} 130.05n 0 4104.95n 0 4105.05n {vdd} 4109.95n {vdd} 4110.05n 0)
 rclk clk_src clk 2k
-vce ce_src 0 pwl(0 0 119.95n 0 120.05n {vdd} 129.95n {vdd} 130.05n 0)
+vce ce_src 0 pwl(0 0 119.95n 0 120.05n {vdd} 129.95n {vdd} 130.05n 0 4099.95n 0 4100.05n {vdd} 4109.95n {vdd} 4110.05n 0)
 rce ce_src ce 2k
-vwe we_src 0 pwl(0 0 119.95n 0 120.05n {vdd})
+vwe we_src 0 pwl(0 0 119.95n 0 120.05n {vdd} 4099.95n {vdd} 4100.05n 0)
 rwe we_src we 2k
-vrefen refen_src 0 pwl(0 0 20n {vdd} 149.95n {vdd} 150.05n 0)
+vrefen refen_src 0 pwl(0 0 20n {vdd} 149.95n {vdd} 150.05n 0 3999.95n 0 4000.05n {vdd})
 rrefen refen_src refen 2k
 va0 a0_src 0 0
 ra0 a0_src a0 2k
@@ -89,13 +108,28 @@ cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
 
-.save i(vdda) i(vddr) i(vddp) i(vddv)
-.tran 1n 400n
+.save i(vdda) i(vddr) i(vddp) i(vddv) v(xdut.vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl2_0) v(xdut.wl2_1) v(xdut.wl2_2) v(xdut.wl2_3) v(xdut.wl2_4) v(xdut.wl2_5) v(xdut.wl2_6) v(xdut.wl2_7) v(xdut.wl2_8) v(xdut.wl2_9) v(xdut.wl2_10) v(xdut.wl2_11) v(xdut.wl2_12) v(xdut.wl2_13) v(xdut.wl2_14) v(xdut.wl2_15) v(xdut.rwl) v(xdut.sae) v(xdut.preb) v(xdut.wlen) v(xdut.wl2en) v(xdut.w0en) v(xdut.w1en) v(xdut.xtim.actd) v(xdut.xtim.t1)
+* The header's rail sags for about 2 us after REFEN falls, supplied by its own capacitance, and
+* the periphery current reads low until it settles, so the currents are taken from 3.5 us on.
+.tran 1n 4.12u 0 5n uic
 
-* 250 ns after the ramp and 150 ns after REFEN fell
-.meas tran array_ua avg par('-1e6*i(vdda)') from=270n to=400n
-.meas tran replica_ua avg par('-1e6*i(vddr)') from=270n to=400n
-.meas tran periphery_ua avg par('-1e6*i(vddp)') from=270n to=400n
-.meas tran reference_ua avg par('-1e6*i(vddv)') from=270n to=400n
+* settled standby, from 3.35 us after REFEN fell
+.meas tran array_ua avg par('-1e6*i(vdda)') from=3.5u to=4u
+.meas tran replica_ua avg par('-1e6*i(vddr)') from=3.5u to=4u
+.meas tran periphery_ua avg par('-1e6*i(vddp)') from=3.5u to=4u
+.meas tran reference_ua avg par('-1e6*i(vddv)') from=3.5u to=4u
 .meas tran current_ua param='array_ua + replica_ua + periphery_ua + reference_ua'
+.meas tran periphery_early_ua avg par('-1e6*i(vddp)') from=3.5u to=3.75u
+.meas tran periphery_late_ua avg par('-1e6*i(vddp)') from=3.75u to=4u
+.meas tran periphery_drift_na param='1000*abs(periphery_late_ua - periphery_early_ua)'
+
+* gated rail: its level, its drift over the window, and the highest gated output
+.meas tran rail_start find v(xdut.vddh) at=3.5u
+.meas tran rail_v find v(xdut.vddh) at=4u
+.meas tran rail_drift_mv param='1000*abs(rail_v - rail_start)'
+.meas tran gated_high_v max par('max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.wl0),v(xdut.wl1)),v(xdut.wl2)),v(xdut.wl3)),v(xdut.wl4)),v(xdut.wl5)),v(xdut.wl6)),v(xdut.wl7)),v(xdut.wl8)),v(xdut.wl9)),v(xdut.wl10)),v(xdut.wl11)),v(xdut.wl12)),v(xdut.wl13)),v(xdut.wl14)),v(xdut.wl15)),v(xdut.wl2_0)),v(xdut.wl2_1)),v(xdut.wl2_2)),v(xdut.wl2_3)),v(xdut.wl2_4)),v(xdut.wl2_5)),v(xdut.wl2_6)),v(xdut.wl2_7)),v(xdut.wl2_8)),v(xdut.wl2_9)),v(xdut.wl2_10)),v(xdut.wl2_11)),v(xdut.wl2_12)),v(xdut.wl2_13)),v(xdut.wl2_14)),v(xdut.wl2_15)),v(xdut.rwl)),v(xdut.sae)),v(xdut.preb)),v(xdut.wlen)),v(xdut.wl2en)),v(xdut.w0en)),v(xdut.w1en)),v(xdut.xtim.actd)),v(xdut.xtim.t1))') from=3.5u to=4u
+.meas tran gated_high_mv param='1000*gated_high_v'
+
+* the read of word 0 after standby: Q bits at the stored word, each of which had to flip
+.meas tran wake_bits find par('(v(q0)<vdd/2) + (v(q1)>vdd/2) + (v(q2)<vdd/2) + (v(q3)>vdd/2) + (v(q4)<vdd/2) + (v(q5)>vdd/2) + (v(q6)<vdd/2) + (v(q7)>vdd/2) + (v(q8)<vdd/2) + (v(q9)>vdd/2) + (v(q10)<vdd/2) + (v(q11)>vdd/2) + (v(q12)<vdd/2) + (v(q13)>vdd/2) + (v(q14)<vdd/2) + (v(q15)>vdd/2)') at=4.115u
 .end

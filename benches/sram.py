@@ -130,11 +130,10 @@ def netlist_files(array):
     return [Path(netlist), *(ROOT / path for path in LEVELS)]
 
 
-def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=(),
-         uic=False):
-    """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus. With uic the
-    transient starts from the .ic levels and every other node at 0 V, with no operating point: the state of a
-    circuit whose supply is still at 0 V."""
+def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
+    """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus. The transient
+    starts from the .ic levels and every other node at 0 V, with no operating point (uic): the state of a circuit
+    whose supply is still at 0 V. The operating point of that state failed on the standby header's rail at slow."""
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise BenchError("SIGNOFF_HEADER must be set (run under signoff)")
@@ -150,7 +149,7 @@ def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(),
         stimulus(ops, vdd, trim, start),
         *extra,
         ".save " + " ".join(names),
-        f".tran 200p {ps(stop)}" + (" uic" if uic else ""),
+        f".tran 200p {ps(stop)} uic",
         *control(names, table),
         ".end",
     ]) + "\n"

@@ -45,7 +45,7 @@ The plan of wispram was reviewed before design by readers who had only the requi
    * - DR7
      - The periphery leaks about 1.8 uA at fast, more than its budget line.
      - major
-     - Budgeted by block and measured from separate supply pins of the core.
+     - Budgeted by block and measured from separate supply pins of the core. The periphery first measured 1.95 uA against its 1.5 uA line, so the drivers that rest low in standby went behind a header that REFEN low turns off (C2), and the flops' and predecoders' p devices that rest off moved from L 0.13u to 0.15u, which halves their leakage at fast.
      - ``retention`` and the rows ``retention_array``, ``retention_replica``, ``retention_periphery`` and ``retention_reference`` (retention bench at fast).
    * - DR8
      - The benches overrun CI's time and the default run limit.
@@ -123,10 +123,10 @@ Second reading of the plan
    * - C2
      - With a standby header, gated outputs that drive powered gates float at mid-level, and a retention figure taken 200 ns after the ramp misses it.
      - major
-     - No header is fitted: the macro draws about 2.5 uA at fast without one. If one is added, every gated output that drives a powered gate must be clamped while REFEN is low. The retention bench already ends with a write and reads current 250 ns after the ramp.
-     - Not built yet (listed in signoff/pending).
+     - A 60u/0.25u PMOS header, off while REFEN is low, feeds only drivers whose outputs rest low in standby (the 32 word-line drivers, RWL, PREB, SAE and the access and enable lines). Each takes its input from a gate on VDD that rests high, so its own NMOS holds the output low while the rail sags. Drivers whose outputs rest high, and the predecoders, whose selected line rests high, stay on VDD. The retention bench ends with a write, reads current from 3.35 us after REFEN falls, once the rail has settled, and then wakes the macro and reads a word.
+     - ``retention_periphery`` (at most 1.5 uA at fast), ``retention_settled`` (the periphery current moves by at most 10 nA across its window), ``retention_gated_low`` (every gated output below 10 mV in standby) and ``retention_wake_read`` (word 0 read 100 ns after REFEN rises, every bit flipping), all from the retention bench at fast. Every bench that reads or writes runs through the header.
    * - C3
      - The model accepts a read 10 ns after REFEN rises, while VREF is still near VDD, and a write in standby that the macro would lose.
      - major
-     - The model must report any access while REFEN is low or within 100 ns of its rise, return X for such reads and mark such a write's word unknown. The README states that CE must be low while REFEN is low and for 100 ns after it rises.
-     - Not built yet (listed in signoff/pending).
+     - The timed model reports any access while REFEN is low or within T_WAKE (100 ns) of its rise, returns X for such reads and marks such a write's word unknown. The README and the datasheet state that CE must be low while REFEN is low and for 100 ns after it rises.
+     - ``bist_bench``: reads with REFEN low and within the wake window return X, writes there leave their word X, a read just past the wake window returns its word, and March C- with REFEN low fails at word 0.

@@ -1,6 +1,6 @@
 * wispram self-timing: clock buffer, access latch, write phases, replica sense timing
 
-.subckt timing CLK CEQ WEQ WEQB TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDD VSS
+.subckt timing CLK CEQ WEQ WEQB TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDDH VDD VSS
 
 * clock buffer for the 22 input flops
 xck0 CLK ck0 VDD VSS inv4
@@ -25,15 +25,16 @@ xsw11 sw10 sw11 VDD VSS inv
 xset sw6 sw11 CEQ setb VDD VSS nand3
 
 * access latch, buffered for its fanout
+* Drivers on VDDH rest low in standby and are held there by their NMOS when the header is off.
 xact1 setb actb act VDD VSS nand2
 xact2 act rstb actb VDD VSS nand2
 xacb1 act actn VDD VSS inv
-xacb2 actn actd VDD VSS inv4
+xacb2 actn actd VDDH VSS inv4
 
 * delay line: T1 address settled, T2 end of phase 1 and read timeout,
 * T3 end of restore, T4 end of phase 2
 xt1a actd t1n VDD VSS inv
-xt1b t1n t1 VDD VSS inv4
+xt1b t1n t1 VDDH VSS inv4
 xt2 t1 actd t2 t2b VDD VSS dly
 xt3 t2 actd t3 t3b VDD VSS dly
 xt4 t3 actd t4 t4b VDD VSS dly
@@ -41,12 +42,12 @@ xt4 t3 actd t4 t4b VDD VSS dly
 * word-line enables
 * SAE ends WLEN at once in a read; it never fires in a write.
 xwle saeb t1 t2b wlenb VDD VSS nand3
-xwld wlenb WLEN VDD VSS inv4
+xwld wlenb WLEN VDDH VSS inv4
 xw0e t1 t2b WEQ w0enb VDD VSS nand3
-xw0d w0enb W0EN VDD VSS inv4
+xw0d w0enb W0EN VDDH VSS inv4
 xw1e t3 t4b WEQ w1enb VDD VSS nand3
-xw1d w1enb W1EN VDD VSS inv4
-xw2d w1enb WL2EN VDD VSS inv4
+xw1d w1enb W1EN VDDH VSS inv4
+xw2d w1enb WL2EN VDDH VSS inv4
 
 * precharge off during the access, on again in the restore gap of a write
 * Three NAND2 in parallel make one gate of three times the drive for the PREB driver.
@@ -54,7 +55,7 @@ xpr1 t2 t3b WEQ nrestore VDD VSS nand3
 xpr2 actd nrestore prebn VDD VSS nand2
 xpr3 actd nrestore prebn VDD VSS nand2
 xpr4 actd nrestore prebn VDD VSS nand2
-xpr5 prebn PREB VDD VSS inv16
+xpr5 prebn PREB VDDH VSS inv16
 
 * end of access: amplifiers latched, read timeout, or end of phase 2
 xrs1 WEQB t2 rto VDD VSS nand2
@@ -74,7 +75,7 @@ xrpc RBL PREB VSS VSS VSS VSS VDD VSS column
 xrdl1 t1 rwl_delay_n VDD VSS inv
 xrdl2 rwl_delay_n rwl_delay VDD VSS inv
 xrwl rwl_delay saeb WEQB rwlb VDD VSS nand3
-xrwd rwlb RWL VDD VSS wldrv
+xrwd rwlb RWL VDDH VSS wldrv
 xrtr RBL TRIM0 TRIM1 TRIM2 VDD VSS rbltrim
 xtrip RBL trip VDD VSS inv
 
@@ -82,7 +83,7 @@ xtrip RBL trip VDD VSS inv
 xsae1 trip actd WEQB saeb VDD VSS nand3
 xsae2 trip actd WEQB saeb VDD VSS nand3
 xsae3 trip actd WEQB saeb VDD VSS nand3
-xsad saeb SAE VDD VSS inv16
+xsad saeb SAE VDDH VSS inv16
 
 * dummy amplifier on the replica line, for completion
 * Four more gates of delay cover the slowest real amplifier, which resolves from tens of mV

@@ -32,14 +32,14 @@ xfd14 D14 CLKI CLKB dq14 dqb14 VDDP VSS dff
 xfd15 D15 CLKI CLKB dq15 dqb15 VDDP VSS dff
 
 * timing and replica column
-xtim CLK ceq weq weqb TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDDP VSS timing
+xtim CLK ceq weq weqb TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDDH VDDP VSS timing
 xrep RBL RWL VDDR VSS replica
 
 * row decoder
 xdec aq0 aqb0 aq1 aqb1 aq2 aqb2 aq3 aqb3 WLEN WL2EN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WL2_0 WL2_1 WL2_2 WL2_3 WL2_4 WL2_5 WL2_6 WL2_7 WL2_8 WL2_9 WL2_10 WL2_11 WL2_12 WL2_13 WL2_14 WL2_15
-+ VDDP VSS rowdec
++ VDDH VDDP VSS rowdec
 
 * cell array
 xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -86,6 +86,12 @@ xsa15 BL15 VREF PREB SAE Q15 so15 VDDP VSS senseamp
 * reference
 xref VREF REFEN VDDV VSS vref
 
+* standby header
+* VDDH feeds the drivers whose outputs rest low in standby: the word lines, PREB, SAE, RWL and the
+* access and enable lines. Their inputs come from gates on VDD that rest high, so each gated
+* output is held low by its own NMOS while the rail sags.
+xhdr REFEN VDDH VDDP VSS header
+
 * estimated wire loads of the control lines
 * Lengths: clock about 80 um across the flops, the column controls and VREF about 55 um
 * across 17 columns, the enables about 45 um along the decoder, at about 0.1 fF/um on Metal2.
@@ -98,6 +104,8 @@ xww1 W1EN VSS cparasitic c=6f
 xwvref VREF VSS cparasitic c=6f
 xwwl WLEN VSS cparasitic c=5f
 xwwl2 WL2EN VSS cparasitic c=5f
+* VDDH runs along the decoder and the timing block, about 100 um
+xwvddh VDDH VSS cparasitic c=10f
 
 .ends
 

@@ -119,7 +119,7 @@ class Netlist(unittest.TestCase):
         self.assertTrue(".ic v(xdut.xcore.xarr.xcell0.q)=1.2 v(xdut.xcore.xarr.xcell0.qb)=0" in lines)
         self.assertTrue("v(xdut.xcore.xarr.xcell219.qb)" in next(line for line in lines if line.startswith(".save")).split())
         self.assertTrue("vpart part 0 pwl(0 0 39950p 0 40050p 1.2 475000p 1.2)" in lines)
-        self.assertTrue(".tran 1n 475000p" in lines)
+        self.assertTrue(".tran 1n 475000p uic" in lines)
 
 
 class StoredLevels(unittest.TestCase):

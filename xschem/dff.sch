@@ -11,6 +11,7 @@ T {master keeper at minimum size, clocked so that it never fights the input gate
 T {slave gate: open while CLK is high} 560 -360 0 0 0.2 0.2 {}
 T {Q driver for about 20 fF: three predecoder inputs and wire} 720 -410 0 0 0.2 0.2 {}
 T {QB driver, also the slave keeper, so QB follows Q by one stage} 860 -360 0 0 0.2 0.2 {}
+T {p devices that rest off in standby at L 0.15u, which leaks half of L 0.13u at fast for a tenth less drive} 180 -435 0 0 0.2 0.2 {}
 T {keeper gate at minimum size, to limit the fight when CLK and CLKB overlap} 1000 -385 0 0 0.2 0.2 {}
 N 30 -90 30 90 {}
 N 90 -90 90 90 {}
@@ -81,7 +82,7 @@ N -60 -320 1160 -320 {}
 N -60 320 1160 320 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -110 3 1 {name=MP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 110 1 1 {name=MN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=MP2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=MP2 w=0.8u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 0 {name=MN2 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -100 0 0 {name=MP3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 100 0 0 {name=MN3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,9 +90,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 110 3 0 {name=MP4 w=0.15u l=0.13u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -110 1 0 {name=MN4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 110 3 0 {name=MP5 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -110 1 0 {name=MN5 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -100 0 0 {name=MP6 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -100 0 0 {name=MP6 w=1.2u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MN6 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MP7 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MP7 w=1.2u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MN7 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -110 3 1 {name=MP8 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 110 1 1 {name=MN8 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

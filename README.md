@@ -31,6 +31,8 @@ All figures below, every row at every corner, come from one run: `.ci/run` on a 
 
 Each figure is marked extracted, schematic, model or logic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 
+<!-- results: macro -->
+
 | Row | Limit | typ | slow | fast | sf | fs | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | march_typ: March C- fails, whole array | at most 0 | 0 (166 cycles in six parts) | - | - | - | - | extracted | met |
@@ -50,16 +52,24 @@ Each figure is marked extracted, schematic, model or logic. Extracted means that
 | flow_setup_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.563 | - | - | - | - | logic, OpenROAD | met |
 | flow_hold_slack: worst of slow and fast, 5 % derate, ns | at least 0 | 0.101 | - | - | - | - | logic, OpenROAD | met |
 
+<!-- end results -->
+
 Figures in brackets are printed by the checkerboard bench at corners where the specification does not judge that row. The energy at fast (4.17 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the schematic's estimate. The smallest swing of a mismatch sample was 187.9 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (457, 465, 501, 479 and 378 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (342, 491, 250, 415 and 428 ps). While the word line stays open after SAE, a read-0 line falls a further 360 to 560 mV below its level at SAE, but on the extracted lines it ends near 0.38 to 0.5 V, where the schematic's lighter lines fell to 26 to 72 mV.
 
 The drawn core's own sign-off (signoff/core.toml) in the same run ended SIGNOFF PASS: DRC with no error, LVS matched and extraction for the bitcell, the tied cell, the array and the replica column, and its planted fault caught by LVS. Areas as drawn: array 1,893 um2, replica column 199.9 um2, bitcell 8.92 um2 alone.
+
+<!-- results: core -->
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | array_read: BL0 falls 150 mV after WL0, ps | at most 200 | 101.0 | 171.6 | 73.7 | extracted | met |
 | replica_fall: RBL falls to half supply after RWL, code 0, ps | at most 200 | 119.1 | 192.1 | 89.9 | extracted | met |
 
+<!-- end results -->
+
 The design review's rows and our own, from the same run, all on the extracted array and replica column except where a bench holds no array (dr3_settle_ramp, dr3_settle_refen):
+
+<!-- results: review -->
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,6 +96,8 @@ The design review's rows and our own, from the same run, all on the extracted ar
 | retention_periphery, uA | at most 1.5 | - | - | 1.950 | - | - | missed (pending) |
 | retention_reference, uA | at most 0.05 | - | - | 0.016 | - | - | met |
 
+<!-- end results -->
+
 In the same run the planted circuit faults were caught, a bitcell pull-up stronger than its access device by write_margin and the reference's footer switch placed as a PMOS by retention, and so was the planted logic fault (the self-test comparing with != in place of !==) by bist_bench. The replica's fixed load at ten times its area was not counted as caught and stands in signoff/pending as a listed miss (the model section below). The logic rows are printed at typical only, since the Icarus benches have no corner and the flow runs its own slow and fast corners. The self-test controller comes out of the flow as 655 cells (9,399 um2 of cells on a 33,698 um2 die at 35 % utilisation); its worst setup path is the half-cycle path from the rising-edge compare register to the falling-edge state registers at slow. The violation count is the router's DRC count plus the final report's timing and electrical counts. The kit's KLayout DRC of the routed block, run once outside CI on 2026-12-26, found 15 errors, all of density and coverage rules (for example M1.j, AFil.g, TM1.c), which fill at chip level clears, and none of width or spacing. The corner crossings outside CI are in doc/crossings.md: every row held there except retention_periphery at the two fast crossings.
 
 ## Running it
@@ -100,7 +112,7 @@ The tests (the bench measurements against known answers, and the self-test contr
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`; the drawn core has its own, `signoff run signoff/core.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
-`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, and `make ffstore` also simulates its standby and energy on the kit's cells, outside CI (the flip-flop store record in doc/ffstore.md). `make model-table RUN=... LABEL=...` writes the timed model's parameters at each corner from a recorded sign-off run, and `make datasheet-plots RUN=... LABEL=...` the datasheet's curves. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
+`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, and `make ffstore` also simulates its standby and energy on the kit's cells, outside CI (the flip-flop store record in doc/ffstore.md). `make model-table RUN=... LABEL=...` writes the timed model's parameters at each corner from a recorded sign-off run, and `make datasheet-plots RUN=... LABEL=...` the datasheet's curves. `make results-tables RUN=... CORE=... LABEL=...` rewrites the results tables of this README and of the datasheet from a recorded sign-off run and the drawn core's run beside it (doc/results_tables.py). Each table stands between a `<!-- results: NAME -->` and an `<!-- end results -->` marker and must not be edited by hand, and the script fails on any figure that the run lacks or that it can't read. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), and `make layout` draws the core into build/layout.
 
@@ -117,7 +129,7 @@ Other tools used as installed on the machine: xschem (netlists), Magic (the draw
 | D[15:0] | input | Write data, sampled. |
 | Q[15:0] | output | Read data. Q changes only in a read and holds through writes, idle cycles and standby. |
 | TRIM[2:0] | input | Sense-enable delay code, static. Code 0 is the shortest delay. |
-| REFEN | input | Reference enable, static. Low is standby. CE must be low while REFEN is low and for 100 ns after it rises: a read in that time gives no valid data and a write may be lost. |
+| REFEN | input | Reference enable, static. Low is standby: the reference and the drivers' header are off. CE must be low while REFEN is low and for 100 ns after it rises: a read in that time gives no valid data and a write may be lost. |
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for array and periphery. |
 
 Inputs change on the falling edge of CLK, which leaves about 5 ns of setup and of hold. The macro itself needs far less. Measured pin to pin at CLK and input 50 %, through the bench's 2 kOhm and 100 ps edges, every input (CE, WE, A and D) captures correctly with a setup down to -0.034 ns at slow and -0.015 ns at fast (the input may change that long after the edge) and a hold of 0.133 ns at slow and 0.073 ns at fast. Each limit was measured with the other side of the window held, and the two are not meant to be used together: an input that arrives at its setup limit leaves the flop's master half charged and must then stay longer than the hold limit.
@@ -129,6 +141,8 @@ The first access after power-up, or after REFEN rises, must come at least 100 ns
 A read raises the selected WL and, from the same internal start and at the same gate depth, the replica word line, which opens five replica cells tied to 0 on a seventeenth bit line. The replica line carries a fixed MIM load and three binary-weighted MIM loads switched in by TRIM through transmission gates, so each code delays sense enable by a fixed share of the replica's own discharge, which tracks the cell current. When the replica line trips its inverter, SAE fires all sixteen amplifiers and ends the word line. Each amplifier compares its bit line with its own sample of VREF, taken on a capacitor matched to the bit line, so kickback and PREB feedthrough are common mode. Precharge restarts only when a dummy amplifier on the replica line has resolved and four more gate delays have passed.
 
 A write runs two phases from the same edge, timed by a delay line of starved-inverter stages that reset at once when the access ends. In phase 1 WL is high and the columns writing 0 pull their bit lines low. The bit lines are then precharged again, and in phase 2 WL2 is high and the columns writing 1 pull low, so those cells take Q = 1. Every state that holds a word line also ends at its own tap of the delay line, so no state waits on the replica.
+
+In standby (REFEN low) a 60u/0.25u PMOS header takes the supply off the drivers whose outputs rest low: the 32 word-line drivers, RWL, PREB, SAE and the access and enable lines. Each of them takes its input from a gate on VDD that rests high, so its own NMOS holds its output at ground while the gated rail (VDDH) sags to about 1.21 V at fast, where the header's leakage matches theirs. The clock buffer, the flops, the predecoders and the amplifiers stay on VDD. The flops' and predecoders' p devices that rest off are 0.15 um long, which halves their leakage at fast. The rail is back within 1 % of VDD 0.53 ns after REFEN rises at fast (retention bench, 2026-12-26), well inside the 100 ns that VREF needs.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The reference is a resistor divider of 30 kOhm (40 uA at 1.2 V) with a footer switch, bypassed by MIM capacitors in the resistors' inverse ratio so that it follows a supply ramp at once.
 
@@ -175,7 +189,7 @@ signoff/wispram.toml gives the array and the replica their layouts, so every ben
 | sense | per mismatch sample, its own trim procedure, then a checkerboard and its inverse on word 0 | function_mismatch |
 | march | trim procedure, then the self-test's March C- with the row-checkerboard background on the whole array through d_cosim, one element a part, the parts side by side, each from the background that the elements before it leave (set with .ic) to a check of every cell's level at its end | march_typ, march_parts, march_held_start |
 | write_margin | the bitcell alone, DC, both sides | write_margin |
-| retention | whole extracted array and periphery in standby, current by block from separate supplies, every cell's level checked after the ramp | retention, retention_stretch, retention_array, retention_replica, retention_periphery, retention_reference, retention_held_start |
+| retention | whole extracted array and periphery: a write, then standby, with current by block from separate supplies read from 3.35 us after REFEN falls, once the header's rail has settled, then a read of word 0 100 ns after REFEN rises; every cell's level checked after the ramp | retention, retention_stretch, retention_array, retention_replica, retention_periphery, retention_reference, retention_held_start, retention_settled, retention_gated_low, retention_wake_read |
 | codes | read-0 swing at all eight codes | dr4_code0, dr4_step, dr4_monotonic, dr1_release_code0 |
 | sense_trip | amplifier with the real reference on bit 0 of the reduced extracted array, floating, its level set by a current pulse and searched by halving | dr2_trip, dr2_read1 |
 | vref_settle | reference with all 17 amplifiers sampling it, after a supply ramp and after REFEN | dr3_settle_ramp, dr3_settle_refen |
@@ -222,7 +236,7 @@ A 2-core machine cannot fit CI's 120 minutes: about 309 core-minutes on two core
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
 | layout/ | the Magic script of the drawn core: the bitcell, the tied replica cell, the array and the replica column |
 | rtl/ | the March C- self-test controller and its d_cosim wrapper, the timed model for chip simulation, and the flip-flop store that the macro replaces |
-| benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py) |
+| benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py), and the reader of a recorded run's figures (benches/run_figures.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |
 | flow/ | the OpenROAD flow script, its configuration, constraints and Tcl hooks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -117,6 +117,8 @@ The March C- self-test controller (rtl/march.sv) runs {w0} up(r0,w1) up(r1,w0) d
 
 ## Timing characteristics
 
+<!-- results: timing -->
+
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | tACC, CLK to valid Q, after trim (code 1) | 1.752 | 2.808 | 1.282 | 2.239 | 2.250 | ns | extracted |
@@ -128,6 +130,8 @@ The March C- self-test controller (rtl/march.sv) runs {w0} up(r0,w1) up(r1,w0) d
 | tH, hold of CE, WE, A, D | | 0.133 | 0.073 | | | ns | extracted |
 | replica bit line to half supply after RWL, code 0, replica column alone | 0.119 | 0.192 | 0.090 | | | ns | extracted |
 
+<!-- end results -->
+
 Setup and hold were measured pin to pin at CLK and input 50 %, each with the other side of the window held. A negative setup means the input may change that long after the edge. The two are not meant to be used together: an input that arrives at its setup limit leaves the flop's master half charged and must then stay longer than the hold limit. With the falling-edge launch, both have about 5 ns of margin at 100 MHz.
 
 ![Read access at each corner against the limit](access.png)
@@ -135,6 +139,8 @@ Setup and hold were measured pin to pin at CLK and input 50 %, each with the oth
 The read-0 bit-line swing at SAE sets the sense margin. It grows with the code by 11 to 16 mV a step, so the procedure's code 1 leaves 218 to 263 mV at every corner against a window of 150 to 450 mV.
 
 ![Read-0 swing against trim code at the five corners](swing_code.png)
+
+<!-- results: swing -->
 
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -145,18 +151,26 @@ The read-0 bit-line swing at SAE sets the sense margin. It grows with the code b
 | precharge release after the slowest amplifier latches | 462 | 448 | 383 | 382 | 646 | ps | extracted |
 | write margin, mean minus 3 sigma of 40 samples | | 262.7 | | | | mV | schematic |
 
+<!-- end results -->
+
 ## Timing model
 
 rtl/wispram_model.sv is the macro for chip simulation. Its read access is the sum of the clock, decode, word-line, sense and output delays, with the replica's delay plus the code's share as the sense delay, and it returns X for a read whose code gives too little swing, in standby, within 100 ns of REFEN rising, or after a setup or hold violation. rtl/wispram_model_corners.svh holds its parameters at each corner, generated from the CI run above, for example `` wispram_model #(`WISPRAM_SLOW) u_ram (...) ``. The model bench takes every parameter from block simulations of the extracted array and replica column at the corner and compares the model's access with a short read of the transistors at codes 0, 3 and 7 (table above).
 
 ## Power characteristics
 
+<!-- results: power -->
+
 | Parameter | typ | slow | fast | sf | fs | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | energy per access, alternating checkerboard reads and writes of one word | 3.213 | 2.461 | 4.165 | 2.538 | 2.628 | pJ | extracted |
 | standby current, CLK stopped, REFEN low | | | 2.473 | | | uA | extracted |
 
+<!-- end results -->
+
 The specification sets energy at typical (limit 4 pJ) and standby at fast (limit 5 uA). At fast the energy of 4.17 pJ is above 4 pJ, since the extracted bit lines carry about three times the schematic's estimate and the supply is highest. The reference divider draws 40 uA at 1.2 V while REFEN is high, about 0.48 pJ of each cycle's energy.
+
+<!-- results: standby -->
 
 | Standby by block at fast | Current, uA | Source |
 |---|---|---|
@@ -165,6 +179,8 @@ The specification sets energy at typical (limit 4 pJ) and standby at fast (limit
 | periphery (flops, timing, decoder, drivers, amplifiers) | 1.950 | schematic |
 | reference, REFEN low | 0.016 | schematic |
 | total | 2.473 | |
+
+<!-- end results -->
 
 The periphery is over its 1.5 uA budget line of the design, while the total meets the limit. The flops, the amplifiers, the bit lines leaking into the cells through the open precharge, and the drivers whose output rests low each take 0.3 to 0.6 uA of it, and a header on the low-resting drivers is the next step.
 
@@ -210,6 +226,8 @@ The leaf cells are xschem schematics. The bitcell, the sense amplifier and the i
 
 ## Against the specification
 
+<!-- results: specification -->
+
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | checkerboard at typical and every corner, March C- at typical | 0 errors | 0 | met, extracted |
@@ -220,6 +238,8 @@ The leaf cells are xschem schematics. The bitcell, the sense amplifier and the i
 | retention at fast | at most 5 uA (stretch 1.5) | 2.47 uA | met, stretch missed, extracted |
 | model access against the transistors, every corner | at most 15 % | 0.47 to 0.69 % | met, model against extracted |
 | self-test bench, reset test, flow violations and slack | 0, 0, 0, at least 0 | 0, 0, 0, 0.563 and 0.101 ns | met, logic |
+
+<!-- end results -->
 
 ## Curves
 

@@ -130,3 +130,23 @@ The first run of the self-test controller through the OpenROAD flow ended with o
 The retention bench gives 1.94 uA for the periphery at fast, against the design's budget line of 1.5 uA. A copy of the deck with a 0 V source in front of every instance of wispram_core, the timing block and the decoder split it (`signoff sim` of retention at fast, 2026-12-26, on the circuits of commit 079909a): 390 nA in the 22 flops, 336 nA in the amplifiers, 305 nA in the columns, where the bit lines leak into the cells through the open precharge, 566 nA in the drivers whose output rests low in standby, and about 346 nA elsewhere. The low-resting drivers are the 32 word-line drivers (218 nA), the inv16 drivers of CLKI, PREB and SAE (76 nA each), six inv4 enable drivers (19 nA each) and the RWL driver.
 
 A first cut of the REFEN header, built and run in a working copy and not yet in the macro, puts every low-resting driver but CLKI's on a rail behind a 50u/0.25u PMOS. Each of them is driven by a stage on VDD that rests high, so its own NMOS holds its output at ground with the rail off and no clamp is needed. The rail does not collapse: it settles near 1.20 V at fast, where the header's leakage matches the drivers'. The periphery then draws 1.53 uA (2.05 uA in all), 29 nA over the line, the rail is back 0.6 ns after REFEN rises, and the header costs 54 ps of access at slow. With CLKI's driver gated as well the periphery drew 1.45 uA, but the setup and hold proof at slow then wrote inverse data into word 0: the drooping CLKI edge moved the flops' falling-input limits 40 ps later, a CE falling 140 ps after CLK left the CE flop's master half closed for about 350 ps, and the start window opened on a CEQ still high. CLKI stays on VDD. The next cut needs a narrower or longer header and the done chain's low-resting inverters behind it, and every bench again.
+
+The first cut's figures predate the 14 fF replica, so the header was built again on today's circuits, and each step was measured with `signoff sim` of retention at fast and of the model bench at slow (2026-12-26):
+
+| Cut | Periphery at fast | What it cost or why it was dropped |
+|---|---|---|
+| 20u/0.25u header on the low-resting drivers but CLKI's | 1.50 uA | at the line, with nothing to spare; the rail sagged 105 mV while PREB rose at slow and put WL0 90 ps later |
+| the amplifiers' NOR pull-ups on the same rail, or on a 20u rail of their own | 1.35 uA, 1.41 uA | the amplifiers resolved 270 to 300 ps slower at slow and the release margin at code 0 fell from 470 to 94 ps. The 17 amplifiers regenerating at once pulled their own rail down 210 mV, and at slow they regenerate in weak inversion |
+| the amplifiers on a rail of their own behind an 80u header | 1.45 uA | the wider header leaks back most of what it saves, for up to 70 ps of resolve time |
+| turning precharge off in standby, so the bit lines float | 15.5 uA | the replica line floated to 0.55 V into the trip inverter on VDD |
+| 60u/0.25u header on the drivers, the flops' and predecoders' p devices that rest off at L 0.15u | 1.40 uA | built |
+
+The header is now 60u/0.25u, which holds the rail within 46 mV of VDD while PREB rises at slow, where 20u let it sag 105 mV. At L 0.15u a p device leaks about half of what it leaks at 0.13u at fast (4.3 against 7.9 nA/um) for about a tenth less drive. The flops' master inverter and both output inverters, and the predecoders' drivers, took it, since each rests with its p device off in one state or the other. The amplifiers stay on VDD. The built macro draws 1.398 uA in the periphery and 1.915 uA in all at fast, with the rail at 1.21 V and every gated output below 0.02 mV, and reads word 0 correctly 100 ns after REFEN rises. At slow a read at code 0 takes 2.836 ns in the model bench's short read (2.790 ns before), and the release margin at code 0 is 447 ps (470 ps).
+
+## The header's rail broke the zero-supply operating point
+
+With the header in the macro, the model bench's word-line deck at slow failed gmin and source stepping and fell back to a transient operating point, which the log screen fails. Its supply starts at 0 V with the array's .ic levels forced, and VDDH, reached from VDD only through a device at zero bias, left that point ill-conditioned. A 1 ohm resistor in place of the header converged, and so did the same deck without its .ic lines. A circuit whose supply is still at 0 V has no operating point worth finding, as the power-up bench already showed, so every deck that starts from a 0 V supply (sram.deck, the model's block decks, the march parts and retention) now starts its transient from the .ic levels with every other node at 0 V (uic). The word-line deck at slow then ran in 49 s where the converged deck without the header took 143 s.
+
+## Standby current read before the header's rail settled
+
+With a 20u header on the drivers, the retention bench's window of 270 to 400 ns gave 1.48 uA for the periphery while the rail was still falling at 0.25 mV/ns. The drivers were then drawing on the rail's own charge, so the figure read low, and from 3.5 to 4 us the same circuit drew 1.50 uA. The window now runs from 3.5 to 4 us, 3.35 us after REFEN falls, and the row retention_settled requires the periphery current of its two halves to agree within 10 nA (1.7 nA in the built macro).

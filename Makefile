@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots results-tables sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots results-tables budget-table sim timing reduced-check crossings test signoff clean
 
 all: netlist array layout cosim
 
@@ -83,6 +83,10 @@ datasheet-plots:
 CORE ?= build/signoff/core
 results-tables:
 	$(PYTHON) doc/results_tables.py $(RUN) $(CORE) "$(LABEL)"
+
+# the README's simulation budget from the same run and the log that .ci/run printed (CI_LOG)
+budget-table:
+	$(PYTHON) doc/budget_table.py $(RUN) $(CORE) $(CI_LOG) README.md "$(LABEL)"
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model: the timed model's read access against a short read of the transistors at three trim codes."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -436,13 +437,19 @@ def read_swings(table, ops, vdd, real, initial):
     return found
 
 
-def short_read(paths, vdd, temp, folder):
+def short_read_deck(paths, vdd, temp):
+    """The short read's deck and the real cells it holds. It is written before any run starts, because sram.deck
+    writes the reduced array again, which a running deck must not see half written."""
+    cells = sram.array_cells(paths, sram.REAL_CELLS["bench"])
+    extra = sram.preset(cells, background_levels(cells), vdd) + latch_preset(BACKGROUND[WORD], vdd)
+    text = sram.deck(f"model: read of word 0 at codes {', '.join(map(str, CODES))}", read_ops(), vdd, temp, CODES[0],
+                     "bench", extra_saves=sram.cell_saves(cells), extra=extra)
+    return text, cells
+
+
+def short_read(table, cells, vdd, folder):
     ops = read_ops()
     real = sram.REAL_CELLS["bench"]
-    cells = sram.array_cells(paths, real)
-    extra = sram.preset(cells, background_levels(cells), vdd) + latch_preset(BACKGROUND[WORD], vdd)
-    table = sram.run(sram.deck(f"model: read of word 0 at codes {', '.join(map(str, CODES))}", ops, vdd, temp, CODES[0],
-                               "bench", extra_saves=sram.cell_saves(cells), extra=extra), folder / "read", "read")
     hold_check(table, cells, vdd, sram.RAMP + sram.IDLE / 2, "short read")
     first = sram.edge_time(0)
     for bit in range(BITS):
@@ -535,18 +542,23 @@ def main():
     paths = sram.netlist_files("bench")
     reduced_path = paths[0]
 
-    wordline = wordline_bench(paths, reduced_path, vdd, temp, folder)
-    replica = replica_bench(paths, vdd, temp, folder)
+    # The short read, the longest run, goes beside the block benches, which follow one another.
+    read_text, read_cells = short_read_deck(paths, vdd, temp)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        read_run = pool.submit(sram.run, read_text, folder / "read", "read")
+        wordline = wordline_bench(paths, reduced_path, vdd, temp, folder)
+        replica = replica_bench(paths, vdd, temp, folder)
 
-    # Each code's swing is bl0's fall in the word-line bench at the time the replica bench puts SAE after T1. A code
-    # whose SAE comes after the timeout closed WL0 takes the swing at the close, where the cell stops pulling bl0.
-    block_swings = {}
-    for code in CODES:
-        when = min(wordline["start"] + replica["delays"][code], wordline["closed"])
-        block_swings[code] = 1000 * (vdd - sram.value_at(wordline["table"], "v(bl0)", when))
+        # Each code's swing is bl0's fall in the word-line bench at the time the replica bench puts SAE after T1. A
+        # code whose SAE comes after the timeout closed WL0 takes the swing at the close, where the cell stops
+        # pulling bl0.
+        block_swings = {}
+        for code in CODES:
+            when = min(wordline["start"] + replica["delays"][code], wordline["closed"])
+            block_swings[code] = 1000 * (vdd - sram.value_at(wordline["table"], "v(bl0)", when))
 
-    amplifier = amplifier_bench(paths, reduced_path, vdd, temp, block_swings, folder)
-    read = short_read(paths, vdd, temp, folder)
+        amplifier = amplifier_bench(paths, reduced_path, vdd, temp, block_swings, folder)
+        read = short_read(read_run.result(), read_cells, vdd, folder)
 
     # T_REPLICA runs from WL0 at 50 % to SAE: the replica bench's T1 to SAE, less T1 to WL0 of the word-line bench,
     # because the replica word line starts from T1 through its own delay pair, not from WL.

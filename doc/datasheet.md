@@ -47,7 +47,7 @@ A read or a write takes one cycle. Inputs are sampled on the rising edge of CLK 
 | D[15:0] | rising CLK edge | input | Write data. |
 | Q[15:0] | rising CLK edge | output | Read data, no high-impedance state. Q changes only in a read. |
 | TRIM[2:0] | level | input | Sense-enable delay code, static. Code 0 is the shortest delay. Set from the trim procedure. |
-| REFEN | level | input | Reference enable, static. Low is standby. |
+| REFEN | level | input | Reference enable, static. Low is standby: the reference and the drivers' supply header are off. |
 | VDD | | supply | 1.08 to 1.32 V. |
 | VSS | | supply | Ground. |
 
@@ -55,7 +55,7 @@ A read or a write takes one cycle. Inputs are sampled on the rising edge of CLK 
 
 | REFEN | CE | WE | Operation |
 |---|---|---|---|
-| 0 | 0 | x | Standby. The array holds its data and the reference draws no current. |
+| 0 | 0 | x | Standby. The array holds its data, the reference draws no current and a header takes the supply off the drivers that rest low. |
 | 0 | 1 | x | Not allowed. A read gives no valid data and a write may be lost. |
 | 1 | 0 | x | Idle cycle. Q holds. |
 | 1 | 1 | 0 | Read of word A onto Q. |
@@ -182,7 +182,7 @@ The specification sets energy at typical (limit 4 pJ) and standby at fast (limit
 
 <!-- end results -->
 
-The periphery is over its 1.5 uA budget line of the design, while the total meets the limit. The flops, the amplifiers, the bit lines leaking into the cells through the open precharge, and the drivers whose output rests low each take 0.3 to 0.6 uA of it, and a header on the low-resting drivers is the next step.
+In standby a 60u/0.25u PMOS header, off while REFEN is low, takes the supply off the drivers whose outputs rest low (the word lines, RWL, PREB, SAE and the access and enable lines). Each is held low by its own NMOS, whose gate a stage on VDD holds high, so no gated output floats. The flops' and predecoders' p devices that rest off are 0.15 um long, which halves their leakage at fast. What the periphery still draws is mostly the flops, the amplifiers, the columns' precharge holding the bit lines against the cells' access devices, and the clock buffer. The header's rail is back within 1 % of VDD 0.53 ns after REFEN rises at fast, and a read 100 ns after REFEN rises returns its word (retention bench).
 
 ![Standby current by block at fast](standby.png)
 

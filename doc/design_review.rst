@@ -101,7 +101,7 @@ The plan's layout and simulation budget were read again after the first whole ci
      - The budget for the drawn core did not add up, a three-part self-test leaves one part of 64 operations, and parts hidden inside one bench are not counted by signoff's -j.
      - serious
      - The self-test controller takes a first and a last element, and the march bench runs one part per March element (16 or 32 operations), each its own ngspice process from an .ic background to a check of every cell. CI runs half the cores' worth of parts at once and sets signoff's -j so that the parts and the other benches together never exceed the cores. The checkerboard's sequence is 51 cycles in place of 64.
-     - The CPU time of every bench and the wall time of the CI run in the README's simulation budget (the CI run of 352f2fe: 61.5 minutes of wall time on 8 cores, about 309 core-minutes with the planted faults, no ngspice process over 16.1 minutes); ``march_parts`` (all six parts ran to their end).
+     - The CPU time of every bench and the wall time of the CI run in the README's simulation budget (the CI run of 8642a50: 72.7 minutes of wall time on 8 cores, 479 core-minutes with the planted faults, over the 380 of the plan on a machine that runs every deck about 1.5 times slower than the one the plan was set on, and no ngspice process over 25.2 minutes); ``march_parts`` (all six parts ran to their end).
 
 Second reading of the plan
 --------------------------

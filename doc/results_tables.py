@@ -401,6 +401,9 @@ REVIEW = [
     Line("retention_replica, uA", ("retention_replica",), 3),
     Line("retention_periphery, uA", ("retention_periphery",), 3),
     Line("retention_reference, uA", ("retention_reference",), 3),
+    Line("retention_settled, periphery current change across its window, nA", ("retention_settled",), 1),
+    Line("retention_gated_low, highest gated output in standby, mV", ("retention_gated_low",), 3),
+    Line("retention_wake_read, bits read 100 ns after REFEN rises", ("retention_wake_read",)),
 ]
 
 TIMING = [
@@ -454,9 +457,18 @@ SPECIFICATION = [
 ]
 
 
+def unlisted(config, lines):
+    """Rows of a configuration that no line of the README's results carries; a stretch row goes with its row."""
+    listed = {name for line in lines for name in line.rows}
+    return sorted(name for name, spec in config.specs.items() if not spec.stretch and name not in listed)
+
+
 def tables(run, core, label):
     """{document: {block name: text}} of every generated table."""
     corners, core_corners = run.config.corners, core.config.corners
+    missing = unlisted(run.config, MACRO + REVIEW) + unlisted(core.config, CORE)
+    if missing:
+        raise RunError(f"rows {', '.join(missing)} have no line in the README's results tables")
 
     def table():
         return Table(run, core, label)

@@ -182,6 +182,12 @@ class Figures(unittest.TestCase):
         with self.assertRaisesRegex(RunError, "has no row dr2_read1"):
             self.copy.tables()
 
+    def test_row_without_a_line_fails(self):
+        config = results_tables.Config(results_tables.ROOT / "signoff" / "wispram.toml")
+        self.assertEqual(results_tables.unlisted(config, results_tables.MACRO + results_tables.REVIEW), [])
+        short = [line for line in results_tables.REVIEW if "retention_wake_read" not in line.rows]
+        self.assertEqual(results_tables.unlisted(config, results_tables.MACRO + short), ["retention_wake_read"])
+
     def test_missing_corner_fails(self):
         self.copy.write([line for line in self.copy.lines() if not line.startswith("swing_low,fs,")])
         with self.assertRaisesRegex(RunError, "holds row swing_low at typ, slow, fast, sf, and the configuration"):

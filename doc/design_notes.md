@@ -150,3 +150,11 @@ With the header in the macro, the model bench's word-line deck at slow failed gm
 ## Standby current read before the header's rail settled
 
 With a 20u header on the drivers, the retention bench's window of 270 to 400 ns gave 1.48 uA for the periphery while the rail was still falling at 0.25 mV/ns. The drivers were then drawing on the rail's own charge, so the figure read low, and from 3.5 to 4 us the same circuit drew 1.50 uA. The window now runs from 3.5 to 4 us, 3.35 us after REFEN falls, and the row retention_settled requires the periphery current of its two halves to agree within 10 nA (1.7 nA in the built macro).
+
+## CI over its 80 minutes on this machine
+
+The CI run of 6ae8870 (2026-12-26) passed but took 99.9 minutes, against the plan's 80 on 8 cores, and 479 core-minutes of ngspice against the 309 of the CI run of 352f2fe. Three causes showed in its logs. The same decks cost about 1.5 times as much on this machine: the model bench's short read at slow took 192 s of CPU on the old circuits here (a `signoff sim` of 2026-12-26), where the whole model bench's longest run took 126 s in the run of 352f2fe. The replica-load fault, now scored at every corner, ran the model bench to its end five times one after another, 23.8 minutes while every other fault took under 3. And signoff's `-j 5` left room for all four march parts, so three of the eight cores stood idle from the march's end at 43 minutes to the end of the rows at 75.
+
+The model bench now runs its short read, its longest run, beside the block benches, which cuts a corner from about 6 to 3.5 minutes (model bench at typical, 2026-12-26). CI gives signoff one job more than the cores that the march parts leave, and the own rows whose benches run longest (trim_start, setup_hold, powerup) come first among the own rows, so that they start while the locked rows' benches still run.
+
+The CI run of 8642a50, with these changes and the same circuits, took 72.7 minutes: the rows ended at 59 minutes and the faults 12.5 minutes later, the replica-load fault again the longest. It ran 479 core-minutes of ngspice, over the plan's cap of 380, since the machine's cost per deck did not change.

@@ -62,10 +62,12 @@ module wispram_model_tb #(
     rose = $realtime;
   endtask
 
-  // A read whose Q must change before the next falling edge, when the inputs move again
+  // A read whose Q must settle before the next rising edge, where the self-test samples it, as the transistor
+  // bench counts it. CE falls at the falling edge, so that edge's cycle is an idle one.
   task automatic timed_read(input int code, input logic [15:0] expected);
     realtime rose;
     access(1'b1, 1'b0, 16'h0000, code, rose);
+    @(negedge clk) ce = 1'b0;
     #(PERIOD / 2 - 0.01);
     if (q_moved <= rose)
       $display("access code=%0d ns=none q=%h expected=%h", code, q, expected);

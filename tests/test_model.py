@@ -2,6 +2,7 @@
 
 import json
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -206,7 +207,7 @@ class ModelOutput(unittest.TestCase):
         self.assertEqual(model.parse_model(model_output("model_reads_x.log")), {0: None, 3: 2.05, 7: 2.25})
 
     def test_late_reads(self):
-        # Q moves after the falling edge at codes 3 and 7, so it holds the word before
+        # Q does not move within the cycle at codes 3 and 7, so it holds the word before
         self.assertEqual(model.parse_model(model_output("model_reads_late.log")), {0: 4.6, 3: None, 7: None})
 
     def test_wrong_word(self):
@@ -240,6 +241,30 @@ class ModelOutput(unittest.TestCase):
     def test_unfinished(self):
         with self.assertRaises(BenchError):
             model.parse_model(model_output("model_reads.log").replace("model done", ""))
+
+
+class ModelWindow(unittest.TestCase):
+    """The wrapper in Icarus counts a read that settles after the falling edge but before the next rising edge, as
+    the transistor bench does, and none that settles later."""
+
+    def parameters(self, out):
+        # access at code 0 is 1 + 1 + 1 + 1 + 1 + out ns, and each code adds 10 ps
+        figures = {name: 1.0 for name in model.PARAMETERS}
+        figures |= {"T_TRIM_STEP": 0.01, "T_OUT": out, "SWING0_MV": 300.0, "SWING_STEP_MV": 10.0,
+                    "MARGIN_MV": 100.0, "T_SETUP": 0.0, "T_HOLD": 0.0}
+        return figures
+
+    def run_model(self, out):
+        with tempfile.TemporaryDirectory() as folder:
+            return model.run_model(self.parameters(out), Path(folder))
+
+    def test_read_after_the_falling_edge(self):
+        found = self.run_model(2.0)
+        for code, expected in ((0, 7.0), (3, 7.03), (7, 7.07)):
+            self.assertAlmostEqual(found[code], expected, places=3)
+
+    def test_read_past_the_next_edge(self):
+        self.assertEqual(self.run_model(6.0), {0: None, 3: None, 7: None})
 
 
 class Agreement(unittest.TestCase):

@@ -175,7 +175,7 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 
 Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 8642a50 the model's access lay within 1.5 % of the transistors' at every corner and code (1.753 against 1.773 ns at typical and code 0, 2.795 against 2.836 ns at slow), the model always slightly the faster. The bench runs the short read, its longest run, beside the block benches, which follow one another, so that a corner takes about 3.5 minutes of wall time in place of 6.
 
-The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read of the transistors returns its word, while the model, which has no timeout, still gives a long but valid access (3.54 ns at slow and code 0). A read that one side completes within its cycle and the other does not scores 100 %, so model_agreement fails at slow and sf. A code that neither side completes fails the bench, since there is nothing to compare. At typical, fs and fast the replica still trips in time, the block benches put bl0 680 to 740 mV down at code 0, and the model agrees within 1.8 % (the fault's runs in the CI run of 8642a50).
+The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read of the transistors returns its word, while the model, which has no timeout, still gives a long but valid access (3.54 ns at slow and code 0). A read that one side completes within its cycle (every Q bit at the stored word's level by the next rising edge, where the self-test samples it) and the other does not scores 100 %, so model_agreement fails at slow and sf. A code that neither side completes fails the bench, since there is nothing to compare. At typical, fs and fast the replica still trips in time, the block benches put bl0 680 to 740 mV down at code 0, and the model agrees within 1.8 % (the fault's runs in the CI run of 8642a50).
 
 The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 34.8 uA at fast against the 5 uA of the row retention (the fault's run in the CI run of 8642a50), which catches it in about two minutes of CPU. With REFEN high the switch is off, so VREF rises toward VDD, and the reference margin that the model reads as MARGIN_MV falls from 124 mV to 27 mV at typical (the model bench with the fault, 2026-12-26, outside CI).
 

@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF PASS for the macro and for the drawn core, with nothing in signoff/pending. The commits after 8642a50 change only documents, the scripts that write their tables, and the files generated from this run (these tables, the model's parameter table and the datasheet's curves). The CI run of 6ae8870, whose circuits are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
+All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF PASS for the macro and for the drawn core, with nothing in signoff/pending. The commits after 8642a50 change documents, the scripts that write their tables and the files generated from this run (these tables, the model's parameter table and the datasheet's curves), and the model bench's wrapper, which now counts a read complete by the next rising edge as the transistor side does; that left the model bench's figure at typical unchanged (`signoff sim`, 2026-12-26). The CI run of 6ae8870, whose circuits are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
 Each figure is marked extracted, schematic, model or logic. Extracted means that the bench simulated the drawn array and replica column as extracted by signoff (Magic, capacitance only), with the undrawn periphery as schematic with its estimated wire loads. Schematic means the schematic alone: the write margin is asked of the schematic bitcell. signoff prints every row of signoff/wispram.toml as "on the schematic", since the periphery is a schematic. The trim procedure chose code 1 at every corner, in every mismatch sample and in the self-test (code 0 passed at -40 C and 105 C everywhere).
 

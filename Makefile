@@ -43,10 +43,13 @@ cosim-check: cosim
 	cd build/cosim && ngspice -b ../../benches/cosim_check.sp > cosim_check.log 2>&1 || { tail -20 cosim_check.log; exit 1; }
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
 
-# the drawn cells, the array and the replica column, into build/layout
+# the drawn cells into build/layout: each script in layout/ but the rules that they all source
+LAYOUT_SCRIPTS := $(filter-out layout/rules.tcl,$(wildcard layout/*.tcl))
 layout:
 	@mkdir -p build/layout
-	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+	for script in $(LAYOUT_SCRIPTS); do \
+	    PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $$script || exit 1; \
+	done
 
 # doc/layout.png, a generated picture of the drawn core, committed beside its script
 layout-png: layout

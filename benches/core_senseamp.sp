@@ -10,10 +10,12 @@ vdd vdd 0 {vdd}
 vref vref 0 {0.88 * vdd}
 
 xdut bl vref preb sae q so vdd 0 senseamp
+* Q drives 20 fF in the macro
 cq q 0 20f
 cso so 0 5f
 
 * the line and its precharge device, set to its level instead of VDD
+* 31.8 fF as CSAMPLE, behind a switch of MSAMPLE's size, so both inputs carry the same load
 cbl bl 0 31.8f
 vline line 0 {0.88 * vdd + offset}
 xprecharge bl preb line vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
@@ -62,7 +64,6 @@ end
 let trip_mv = 1000 * ($low + $high) / 2
 echo "bracketed = $bracketed"
 echo "trip_mv = $&trip_mv"
-rusage cputime
 .endc
 
 .end

@@ -379,6 +379,9 @@ rect metal5 2.64 [expr {$stackY - 0.31}] 3.26 [expr {$stackY + 0.31}]
 rect via5 2.64 [expr {$stackY - 0.31}] 3.26 [expr {$stackY + 0.31}]
 
 # CSAMPLE: bottom plate on Metal5 (VSS), top plate through the MIM contact to TopMetal1
+# The MIM is 4.40 x 4.705 um, not the schematic's 4.55 um square, because a square's Metal5 plate (MIM.c)
+# would come 0.15 um from the next amplifier's. The area, and so the capacitance, is the same, and LVS matches.
+# The MIM stays 0.81 um above the middle rail's Via4 (MIM.i).
 set mimWidth 4.40
 set mimLength 4.705
 set mimBottom 5.50

@@ -10,7 +10,7 @@ OUT ?= build/sim/$(BENCH)-$(CORNER)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots results-tables budget-table sim timing reduced-check crossings test signoff clean
+.PHONY: all netlist array cosim cosim-check layout layout-png schematic-png flow flow-ffstore ffstore model-table datasheet-plots results-tables budget-table sim timing reduced-check crossings wiring-spread test signoff clean
 
 all: netlist array layout cosim
 
@@ -105,6 +105,10 @@ reduced-check: all
 # each block's shortest bench at the corner crossings, outside CI
 crossings:
 	signoff sim benches/crossings.toml write_margin sense_trip vref_settle codes retention --corner ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs -j 2 --out build/crossings
+
+# the codes bench at slow and fast with the extracted wiring at the kit's wcs and bcs factors, outside CI
+wiring-spread: all
+	$(PYTHON) benches/wiring_spread.py --out build/wiring-spread
 
 test: all cosim-check
 	$(PYTHON) -m unittest discover -s tests -t . -q

@@ -28,6 +28,7 @@ def sequence():
 
 # the alternating writes and reads of the full row, for energy
 ROW_CYCLES = [1, 2, 3, 4]
+WRITE_CYCLES, READ_CYCLES = [1, 3], [2, 4]
 
 
 def main():
@@ -44,8 +45,9 @@ def main():
     cells = sram.array_cells(sram.netlist_files(args.array), real)
     levels = {(word, bit): BACKGROUND[word] >> bit & 1 for word, bit in cells}
     table = sram.run(sram.deck(f"checkerboard at code {code}", ops, vdd, temp, code, args.array,
-                               extra_saves=sram.release_saves() + sram.word_line_saves() + sram.cell_saves(cells),
-                               extra=sram.preset(cells, levels, vdd)), folder / "main", "main")
+                               extra_saves=(sram.release_saves() + sram.word_line_saves() + sram.cell_saves(cells)
+                                            + sram.block_saves()),
+                               extra=sram.preset(cells, levels, vdd), blocks=True), folder / "main", "main")
     wrong = sram.wrong_cells(table, cells, levels, vdd, HELD_CHECK)
     print(f"# background held by {len(cells) - len(wrong)} of {len(cells)} cells at {HELD_CHECK * 1e9:g} ns")
     if wrong:
@@ -58,6 +60,18 @@ def main():
     release = [sram.release_ps(table, cycle, vdd) for cycle, _, _ in sram.expected_reads(ops, BACKGROUND)]
     if [ops[cycle].kind for cycle in ROW_CYCLES] != ["w", "r", "w", "r"] or {ops[cycle].address for cycle in ROW_CYCLES} != {0}:
         raise sram.BenchError("the energy cycles are not the alternating writes and reads of word 0")
+    stages = sram.stage_times(table, ops, vdd, initial=BACKGROUND)
+
+    # energy by block, each from its own supply; together they must make up the pin's
+    energy = sram.energy_pj(table, ROW_CYCLES, vdd)
+    blocks = {}
+    for block in sram.BLOCKS:
+        source = f"vblock_{block}"
+        blocks[f"energy_{block}_read_pj"] = sram.energy_pj(table, READ_CYCLES, vdd, source=source, meter=True)
+        blocks[f"energy_{block}_write_pj"] = sram.energy_pj(table, WRITE_CYCLES, vdd, source=source, meter=True)
+    parts = sum(blocks.values()) / 2
+    if abs(parts - energy) > 0.01 * energy:
+        raise sram.BenchError(f"the blocks draw {parts:.4f} pJ a cycle, the VDD pin {energy:.4f} pJ")
 
     print(f"# errors over {checked} reads of the {len(real)} real cells ({args.array} array)")
     sram.report({
@@ -69,7 +83,13 @@ def main():
         "swing_max_mv": max(swing),
         "bl_low_mv": min(lows),
         "wl_close_ps": max(close),
-        "energy_pj": sram.energy_pj(table, ROW_CYCLES, vdd),
+        "energy_pj": energy,
+        "energy_read_pj": sram.energy_pj(table, READ_CYCLES, vdd),
+        "energy_write_pj": sram.energy_pj(table, WRITE_CYCLES, vdd),
+        **blocks,
+        "stage_release_ns": 1e9 * max(stages["release"]),
+        "stage_word_line_ns": 1e9 * max(stages["word_line"]),
+        "stage_sae_ns": 1e9 * max(stages["sae"]),
         "release_ps": min(release),
         "code": code,
         "no_guard": no_guard,

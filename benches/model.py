@@ -167,15 +167,15 @@ def wordline_bench(paths, reduced_path, vdd, temp, folder):
     clock = [change for edge in edges for change in ((edge, 1), (edge + sram.PERIOD / 2, 0)) if change[0] < stop]
     body = [sram._pwl("clk", "clk", clock, vdd, stop), sram._pwl("ce", "ce", [(edges[1] - sram.PERIOD / 2, 1)], vdd, stop)]
 
-    body += ["xtim clk ceq weq weqb 0 0 0 vref rbl rwl clki clkb preb wlen wl2en w0en w1en sae vddh vdd 0 timing",
-             "xhdr refen vddh vdd 0 header",
+    body += ["xtim clk ceq weq weqb 0 0 0 vref rbl rwl clki clkb preb wlen wl2en w0en w1en sae vdd vddht vdd 0 timing",
+             *sram.headers("vddht"), *sram.headers("vddhd"),
              "xfce ce clki clkb ceq ceqb vdd 0 dff",
              "xfwe 0 clki clkb weq weqb vdd 0 dff"]
     body += [f"xfa{n} 0 clki clkb aq{n} aqb{n} vdd 0 dff" for n in range(4)]
     body += [f"xfd{n} 0 clki clkb dq{n} dqb{n} vdd 0 dff" for n in range(BITS)]
     lines = " ".join(f"wl{n}" for n in range(sram.WORDS))
     lines2 = " ".join(f"wl2_{n}" for n in range(sram.WORDS))
-    body += [f"xdec aq0 aqb0 aq1 aqb1 aq2 aqb2 aq3 aqb3 wlen wl2en {lines} {lines2} vddh vdd 0 rowdec",
+    body += [f"xdec aq0 aqb0 aq1 aqb1 aq2 aqb2 aq3 aqb3 wlen wl2en {lines} {lines2} vddhd vdd 0 rowdec",
              f"xarr {' '.join(f'bl{n}' for n in range(BITS))} {lines} {lines2} vdd 0 array",
              "xref vref refen vdd 0 vref"]
     body += [f"xcol{n} bl{n} preb w0en w1en dq{n} dqb{n} vdd 0 column" for n in range(BITS)]
@@ -185,7 +185,7 @@ def wordline_bench(paths, reduced_path, vdd, temp, folder):
 
     cells = array_cells(reduced_path, "xarr")
     body += sram.preset(cells, background_levels(cells), vdd)
-    names = ["v(clk)", "v(xtim.act)", "v(xtim.t1)", "v(xdec.wl_b0)", "v(wl0)", "v(bl0)", "v(vref)",
+    names = ["v(clk)", "v(xtim.act)", "v(xtim.t1)", "v(xdec.xrow0.wl_b)", "v(wl0)", "v(bl0)", "v(vref)",
              *sram.cell_saves(cells)]
     table = sram.run(block_deck("model: clock to word line", paths, vdd, temp, body, names, stop, STEP),
                      folder / "wordline", "wordline")
@@ -194,7 +194,7 @@ def wordline_bench(paths, reduced_path, vdd, temp, folder):
     edge = rising(table, "v(clk)", vdd, edges[1] - sram.PERIOD / 4, edges[1] + sram.PERIOD / 4)
     latch = rising(table, "v(xtim.act)", vdd, edge, stop)
     start = rising(table, "v(xtim.t1)", vdd, latch, stop)
-    row = falling(table, "v(xdec.wl_b0)", vdd, latch, stop)
+    row = falling(table, "v(xdec.xrow0.wl_b)", vdd, latch, stop)
     line = rising(table, "v(wl0)", vdd, row, stop)
     closed = falling(table, "v(wl0)", vdd, line, stop)
     return {"table": table, "edge": edge, "latch": latch, "start": start, "row": row, "line": line,
@@ -222,16 +222,16 @@ def replica_bench(paths, vdd, temp, folder):
     body += [
         "* T1 and its loads in the timing block",
         "xt1a go t1n vdd 0 inv",
-        "xt1b t1n t1 vddh 0 inv4",
+        "xt1b t1n t1 vddht 0 inv4",
         "xt2 t1 vdd t2 t2b vdd 0 dly",
         "xwle saeb t1 t2b wlenb vdd 0 nand3",
-        "xwld wlenb wlen vddh 0 inv4",
+        "xwld wlenb wlen vddht 0 inv4",
         "xw0e t1 t2b 0 w0enb vdd 0 nand3",
         "* replica word line, column, trim and trip",
         "xrdl1 t1 rwl_delay_n vdd 0 inv",
         "xrdl2 rwl_delay_n rwl_delay vdd 0 inv",
         "xrwl rwl_delay saeb vdd rwlb vdd 0 nand3",
-        "xrwd rwlb rwl vddh 0 wldrv",
+        "xrwd rwlb rwl vddht 0 wldrv",
         "xrep rbl rwl vdd 0 replica",
         "xrpc rbl preb 0 0 0 0 vdd 0 column",
         "xrtr rbl trim0 trim1 trim2 vdd 0 rbltrim",
@@ -240,19 +240,19 @@ def replica_bench(paths, vdd, temp, folder):
         "xsae1 trip vdd vdd saeb vdd 0 nand3",
         "xsae2 trip vdd vdd saeb vdd 0 nand3",
         "xsae3 trip vdd vdd saeb vdd 0 nand3",
-        "xsad saeb sae vddh 0 inv16",
+        "xsad saeb sae vddht 0 inv16",
         "xdsa rbl vref preb sae dq dso vdd 0 senseamp",
         "xdn1 dso dn1 vdd 0 inv",
         "xdn2 dn1 dn2 vdd 0 inv",
         "xdn3 dn2 dn3 vdd 0 inv",
         "xdn4 dn3 doneb vdd 0 inv",
         "xref vref refen vdd 0 vref",
-        "xhdr refen vddh vdd 0 header",
+        *sram.headers("vddht"),
     ]
     # the 16 amplifiers on SAE, their bit lines at VDD
     body += [f"xsa{n} vdd vref preb sae q{n} so{n} vdd 0 senseamp" for n in range(BITS)]
     body += [f"xw{net} {net} 0 cparasitic c={load}" for net, load in wire_loads().items()
-             if net in ("preb", "sae", "vref", "wlen", "vddh")]
+             if net in ("preb", "sae", "vref", "wlen", "vddht")]
 
     names = ["v(t1)", "v(sae)", "v(rbl)", "v(rwl)"]
     table = sram.run(block_deck("model: replica path", paths, vdd, temp, body, names, stop, STEP),
@@ -318,13 +318,13 @@ def amplifier_bench(paths, reduced_path, vdd, temp, swings, folder):
         "xsae1 trip vdd vdd saeb vdd 0 nand3",
         "xsae2 trip vdd vdd saeb vdd 0 nand3",
         "xsae3 trip vdd vdd saeb vdd 0 nand3",
-        "xsad saeb sae vddh 0 inv16",
-        "xhdr refen vddh vdd 0 header",
+        "xsad saeb sae vddht 0 inv16",
+        *sram.headers("vddht"),
     ]
     # SAE's other loads: 15 amplifiers and the dummy, their inputs at VDD
     body += [f"xload{n} vdd vref preb sae ql{n} sol{n} vdd 0 senseamp" for n in range(BITS)]
     body += [f"xw{net} {net} 0 cparasitic c={load}" for net, load in wire_loads().items()
-             if net in ("preb", "sae", "vref", "vddh")]
+             if net in ("preb", "sae", "vref", "vddht")]
     cells = array_cells(reduced_path, "xarr")
     body += sram.preset(cells, background_levels(cells), vdd)
 

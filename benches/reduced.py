@@ -5,7 +5,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from sram import BenchError
+from bench_error import BenchError
 
 ARRAY = "array"
 CELL_DEVICES = 6

@@ -8,7 +8,7 @@
 xdut clk ce we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ trim0 trim1 trim2 refen vdda vddr vddp vddv 0 wispram_core
++ trim0 trim1 trim2 refen vdda vddr vddf vddd vddc vdds vddt vddv 0 wispram_core
 
 * output latches holding the inverse of word 0
 .ic v(xdut.xsa0.ql)={vdd} v(xdut.xsa0.qlb)={0}
@@ -31,7 +31,11 @@ xdut clk ce we a0 a1 a2 a3
 * one supply a block
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddr vddr 0 pwl(0 0 20n {vdd})
-vddp vddp 0 pwl(0 0 20n {vdd})
+vddf vddf 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
+vddc vddc 0 pwl(0 0 20n {vdd})
+vdds vdds 0 pwl(0 0 20n {vdd})
+vddt vddt 0 pwl(0 0 20n {vdd})
 vddv vddv 0 pwl(0 0 20n {vdd})
 
 * One write of word 0's checkerboard 100 ns after the ramp, so that the last access is a write
@@ -108,7 +112,7 @@ cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
 
-.save i(vdda) i(vddr) i(vddp) i(vddv) v(xdut.vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl2_0) v(xdut.wl2_1) v(xdut.wl2_2) v(xdut.wl2_3) v(xdut.wl2_4) v(xdut.wl2_5) v(xdut.wl2_6) v(xdut.wl2_7) v(xdut.wl2_8) v(xdut.wl2_9) v(xdut.wl2_10) v(xdut.wl2_11) v(xdut.wl2_12) v(xdut.wl2_13) v(xdut.wl2_14) v(xdut.wl2_15) v(xdut.rwl) v(xdut.sae) v(xdut.preb) v(xdut.wlen) v(xdut.wl2en) v(xdut.w0en) v(xdut.w1en) v(xdut.xtim.actd) v(xdut.xtim.t1)
+.save i(vdda) i(vddr) i(vddf) i(vddd) i(vddc) i(vdds) i(vddt) i(vddv) v(xdut.vddhd) v(xdut.vddht) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl2_0) v(xdut.wl2_1) v(xdut.wl2_2) v(xdut.wl2_3) v(xdut.wl2_4) v(xdut.wl2_5) v(xdut.wl2_6) v(xdut.wl2_7) v(xdut.wl2_8) v(xdut.wl2_9) v(xdut.wl2_10) v(xdut.wl2_11) v(xdut.wl2_12) v(xdut.wl2_13) v(xdut.wl2_14) v(xdut.wl2_15) v(xdut.rwl) v(xdut.sae) v(xdut.preb) v(xdut.wlen) v(xdut.wl2en) v(xdut.w0en) v(xdut.w1en) v(xdut.xtim.actd) v(xdut.xtim.t1)
 * The header's rail sags for about 2 us after REFEN falls, supplied by its own capacitance, and
 * the periphery current reads low until it settles, so the currents are taken from 3.5 us on.
 .tran 1n 4.12u 0 5n uic
@@ -116,17 +120,24 @@ cq15 q15 0 20f
 * settled standby, from 3.35 us after REFEN fell
 .meas tran array_ua avg par('-1e6*i(vdda)') from=3.5u to=4u
 .meas tran replica_ua avg par('-1e6*i(vddr)') from=3.5u to=4u
-.meas tran periphery_ua avg par('-1e6*i(vddp)') from=3.5u to=4u
+.meas tran flops_ua avg par('-1e6*i(vddf)') from=3.5u to=4u
+.meas tran decoder_ua avg par('-1e6*i(vddd)') from=3.5u to=4u
+.meas tran columns_ua avg par('-1e6*i(vddc)') from=3.5u to=4u
+.meas tran amplifiers_ua avg par('-1e6*i(vdds)') from=3.5u to=4u
+.meas tran timing_ua avg par('-1e6*i(vddt)') from=3.5u to=4u
+.meas tran periphery_ua param='flops_ua + decoder_ua + columns_ua + amplifiers_ua + timing_ua'
 .meas tran reference_ua avg par('-1e6*i(vddv)') from=3.5u to=4u
 .meas tran current_ua param='array_ua + replica_ua + periphery_ua + reference_ua'
-.meas tran periphery_early_ua avg par('-1e6*i(vddp)') from=3.5u to=3.75u
-.meas tran periphery_late_ua avg par('-1e6*i(vddp)') from=3.75u to=4u
+.meas tran periphery_early_ua avg par('(-1e6*(i(vddf)+i(vddd)+i(vddc)+i(vdds)+i(vddt)))') from=3.5u to=3.75u
+.meas tran periphery_late_ua avg par('(-1e6*(i(vddf)+i(vddd)+i(vddc)+i(vdds)+i(vddt)))') from=3.75u to=4u
 .meas tran periphery_drift_na param='1000*abs(periphery_late_ua - periphery_early_ua)'
 
-* gated rail: its level, its drift over the window, and the highest gated output
-.meas tran rail_start find v(xdut.vddh) at=3.5u
-.meas tran rail_v find v(xdut.vddh) at=4u
-.meas tran rail_drift_mv param='1000*abs(rail_v - rail_start)'
+* gated rails: their levels, the larger drift over the window, and the highest gated output
+.meas tran rail_start find v(xdut.vddht) at=3.5u
+.meas tran rail_v find v(xdut.vddht) at=4u
+.meas tran rail_decoder_start find v(xdut.vddhd) at=3.5u
+.meas tran rail_decoder_v find v(xdut.vddhd) at=4u
+.meas tran rail_drift_mv param='1000*max(abs(rail_v - rail_start), abs(rail_decoder_v - rail_decoder_start))'
 .meas tran gated_high_v max par('max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.wl0),v(xdut.wl1)),v(xdut.wl2)),v(xdut.wl3)),v(xdut.wl4)),v(xdut.wl5)),v(xdut.wl6)),v(xdut.wl7)),v(xdut.wl8)),v(xdut.wl9)),v(xdut.wl10)),v(xdut.wl11)),v(xdut.wl12)),v(xdut.wl13)),v(xdut.wl14)),v(xdut.wl15)),v(xdut.wl2_0)),v(xdut.wl2_1)),v(xdut.wl2_2)),v(xdut.wl2_3)),v(xdut.wl2_4)),v(xdut.wl2_5)),v(xdut.wl2_6)),v(xdut.wl2_7)),v(xdut.wl2_8)),v(xdut.wl2_9)),v(xdut.wl2_10)),v(xdut.wl2_11)),v(xdut.wl2_12)),v(xdut.wl2_13)),v(xdut.wl2_14)),v(xdut.wl2_15)),v(xdut.rwl)),v(xdut.sae)),v(xdut.preb)),v(xdut.wlen)),v(xdut.wl2en)),v(xdut.w0en)),v(xdut.w1en)),v(xdut.xtim.actd)),v(xdut.xtim.t1))') from=3.5u to=4u
 .meas tran gated_high_mv param='1000*gated_high_v'
 

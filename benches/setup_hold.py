@@ -198,9 +198,9 @@ def flop_deck(title, changes, vdd, temp, end):
 
     # The replica column is left out: it loads only RWL, and a read then ends at the timing block's own timeout.
     lines += ["", "* timing and reference",
-              "xtim clk ceq weq weqb trim0 trim1 trim2 vref rbl rwl clki clkb preb wlen wl2en w0en w1en sae vddh vdd 0 timing",
+              "xtim clk ceq weq weqb trim0 trim1 trim2 vref rbl rwl clki clkb preb wlen wl2en w0en w1en sae vdd vddht vdd 0 timing",
               "xref vref refen vdd 0 vref",
-              "xhdr refen vddh vdd 0 header"]
+              *sram.headers("vddht")]
 
     # The address flops see the two predecoders of rowdec; the rows behind them do not load the flops.
     lines += ["", "* predecoders"]
@@ -217,7 +217,7 @@ def flop_deck(title, changes, vdd, temp, end):
 
     lines += ["", "* wire loads of wispram_core"]
     for net, load in [("clki", "8f"), ("clkb", "8f"), ("preb", "6f"), ("sae", "6f"), ("w0en", "6f"), ("w1en", "6f"),
-                      ("vref", "6f"), ("wlen", "5f"), ("wl2en", "5f"), ("vddh", "15f")]:
+                      ("vref", "6f"), ("wlen", "5f"), ("wl2en", "5f"), ("vddht", "5f")]:
         lines.append(f"xw{net} {net} 0 cparasitic c={load}")
 
     lines += ["", *sources(changes, vdd, end)]

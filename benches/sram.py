@@ -7,6 +7,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import reduced
+from bench_error import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 10e-9
@@ -35,10 +38,6 @@ PREFIX = "xdut.xcore."
 def ps(time):
     """A time for a deck, to the picosecond: long runs lose their edges in a few significant digits."""
     return f"{round(time * 1e12)}p"
-
-
-class BenchError(Exception):
-    """A simulation or a measurement that could not be made."""
 
 
 @dataclass(frozen=True)
@@ -104,10 +103,39 @@ def stimulus(ops, vdd, trim, start=IDLE):
     return "\n".join(lines)
 
 
-def instance():
+# wispram_core's supplies, one a block, in its port order
+BLOCKS = ("array", "replica", "flops", "decoder", "columns", "amplifiers", "timing", "reference")
+
+
+def instance(blocks=False):
+    """The macro on the VDD pin; with blocks, its core with each block's supply drawn from VDD through a meter of its
+    own (i(vblock_NAME)), inside a wrapper whose core instance keeps the name xcore."""
     pins = ["clk", "ce", "we", *(f"a{n}" for n in range(4)), *(f"d{n}" for n in range(BITS)),
-            *(f"q{n}" for n in range(BITS)), "trim0", "trim1", "trim2", "refen", "vdd", "0"]
-    return "xdut " + " ".join(pins) + " wispram"
+            *(f"q{n}" for n in range(BITS)), "trim0", "trim1", "trim2", "refen"]
+    if not blocks:
+        return "xdut " + " ".join(pins + ["vdd", "0"]) + " wispram"
+    supplies = [f"vdd_{block}" for block in BLOCKS]
+    return "\n".join([
+        f".subckt wispram_blocks {' '.join(pins)} {' '.join(supplies)} vss",
+        f"xcore {' '.join(pins)} {' '.join(supplies)} vss wispram_core",
+        ".ends",
+        *(f"vblock_{block} vdd vdd_{block} 0" for block in BLOCKS),
+        "xdut " + " ".join(pins + supplies + ["0"]) + " wispram_blocks",
+    ])
+
+
+def headers(rail, supply="vdd"):
+    """The standby header units of one gated rail (vddht or vddhd), as many as the macro places, for decks that
+    rebuild a part of it."""
+    units = [line for line in (ROOT / "spice/wispram.spice").read_text().splitlines()
+             if re.match(rf"xhdr\w*\s+REFEN\s+{rail}\s+\w+\s+VSS\s+header\s*$", line, re.IGNORECASE)]
+    if not units:
+        raise BenchError(f"spice/wispram.spice places no header on {rail}")
+    return [f"xhdr_{rail}{index} refen {rail} {supply} 0 header" for index in range(len(units))]
+
+
+def block_saves():
+    return [f"i(vblock_{block})" for block in BLOCKS]
 
 
 def saves(extra=()):
@@ -123,14 +151,14 @@ def netlist_files(array):
     if not netlist:
         raise BenchError("SIGNOFF_NETLIST must be set (run under signoff)")
     if array == "bench":
-        import reduced
         netlist = reduced.write(netlist, Path(os.environ.get("SIGNOFF_DIR", ".")) / REDUCED, REAL_CELLS["bench"])
     elif array != "whole":
         raise BenchError(f"no array variant {array}")
     return [Path(netlist), *(ROOT / path for path in LEVELS)]
 
 
-def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=()):
+def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(), table="table.txt", extra=(),
+         blocks=False):
     """A whole deck: the corner's header and cells from signoff, our levels above them, the stimulus. The transient
     starts from the .ic levels and every other node at 0 V, with no operating point (uic): the state of a circuit
     whose supply is still at 0 V. The operating point of that state failed on the standby header's rail at slow."""
@@ -145,7 +173,7 @@ def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(),
         *includes,
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
-        instance(),
+        instance(blocks),
         stimulus(ops, vdd, trim, start),
         *extra,
         ".save " + " ".join(names),
@@ -364,11 +392,14 @@ def read_lows(table, ops, vdd, real, start=IDLE, initial=None):
     return found
 
 
-def energy_pj(table, cycles, vdd, start=IDLE):
-    """Energy drawn from the VDD source over the given cycles, per cycle, in pJ."""
+def energy_pj(table, cycles, vdd, start=IDLE, source="vdd", meter=False):
+    """Energy drawn from a source (the VDD pin unless named) over the given cycles, per cycle, in pJ. A meter is a
+    0 V source in series with a block's supply, whose current flows the other way round."""
     if not cycles:
         raise BenchError("no cycles to take energy over")
-    times, current = table["time"], column(table, "i(vdd)")
+    name = f"i({source})"
+    times = table["time"]
+    column(table, name)
     total = 0.0
     for cycle in cycles:
         begin, end = edge_time(cycle, start), edge_time(cycle + 1, start)
@@ -378,8 +409,8 @@ def energy_pj(table, cycles, vdd, start=IDLE):
             left, right = max(times[index - 1], begin), min(times[index], end)
             if right > left:
                 middle = (left + right) / 2
-                total += -value_at(table, "i(vdd)", middle) * (right - left)
-    return 1e12 * vdd * total / len(cycles)
+                total += -value_at(table, name, middle) * (right - left)
+    return (-1 if meter else 1) * 1e12 * vdd * total / len(cycles)
 
 
 def word_line_close(table, ops, vdd, start=IDLE, initial=None):
@@ -394,6 +425,24 @@ def word_line_close(table, ops, vdd, start=IDLE, initial=None):
         if close is None:
             raise BenchError(f"WL{address} never fell after SAE in the read of cycle {cycle}")
         found.append(1e12 * (close - fire))
+    return found
+
+
+def stage_times(table, ops, vdd, start=IDLE, initial=None):
+    """For each read, CLK at 50 % to PREB rising (precharge released), to the read word's WL rising, and to SAE
+    rising, each at 50 %, in s: {stage: [times]}."""
+    found = {"release": [], "word_line": [], "sae": []}
+    for cycle, address, _ in expected_reads(ops, initial):
+        begin, end = edge_time(cycle, start) - PERIOD / 4, edge_time(cycle + 1, start)
+        edge = crossing(table, "v(clk)", vdd / 2, begin, edge_time(cycle, start) + PERIOD / 4)
+        if edge is None:
+            raise BenchError(f"CLK has no rising edge near cycle {cycle}")
+        for stage, name in (("release", f"v({PREFIX}preb)"), ("word_line", f"v({PREFIX}wl{address})"),
+                            ("sae", f"v({PREFIX}sae)")):
+            when = crossing(table, name, vdd / 2, edge, end)
+            if when is None:
+                raise BenchError(f"{name} never rose in the read of cycle {cycle}")
+            found[stage].append(when - edge)
     return found
 
 

@@ -13,11 +13,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 800
 MARGIN = 60
 
-# SVG canvas in pixels: lines and text keep their weight when the PNG is scaled down from it
-CANVAS = 1000
+# pixels per xschem unit: the device labels stay legible however wide the schematic is
+SCALE = 0.8
 
 
 def bounding_box(schematic):
@@ -65,13 +64,14 @@ def inline_styles(svg):
 def export(cell, out_dir, work, width, rcfile):
     schematic = ROOT / "xschem" / f"{cell}.sch"
     x1, y1, x2, y2 = bounding_box(schematic)
-    height = round(CANVAS * (y2 - y1) / (x2 - x1))
+    width = width or round(SCALE * (x2 - x1))
+    height = round(width * (y2 - y1) / (x2 - x1))
     svg = work / f"{cell}.svg"
     (Path.home() / ".xschem").mkdir(exist_ok=True)
 
     # white background and a font that ImageMagick can find
     setup = "set undo_type memory; set dark_colorscheme 0; set svg_font_name DejaVu-Sans"
-    command = f"xschem print svg {svg} {CANVAS} {height} {x1} {y1} {x2} {y2}; exit 0"
+    command = f"xschem print svg {svg} {width} {height} {x1} {y1} {x2} {y2}; exit 0"
     subprocess.run(["xschem", "-x", "--rcfile", str(rcfile), "--tcl", setup, "--command", command, str(schematic)],
                    check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     if not svg.is_file() or svg.stat().st_size == 0:
@@ -91,7 +91,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "doc"))
-    parser.add_argument("--width", type=int, default=WIDTH, help="pixels")
+    parser.add_argument("--width", type=int, default=0, help="pixels, in place of the fixed scale")
     parser.add_argument("--rcfile", default=str(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"))
     args = parser.parse_args()
     for tool in ("xschem", "convert"):

@@ -1,11 +1,11 @@
 * wispram self-timing: clock buffer, access latch, write phases, replica sense timing
 
-.subckt timing CLK CEQ WEQ WEQB TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDDH VDD VSS
+.subckt timing CLK CEQ WEQ WEQB TRIM0 TRIM1 TRIM2 VREF RBL RWL CLKI CLKB PREB WLEN WL2EN W0EN W1EN SAE VDDK VDDH VDD VSS
 
-* clock buffer for the 22 input flops
-xck0 CLK ck0 VDD VSS inv4
-xck1 ck0 CLKI VDD VSS inv16
-xck2 CLKI CLKB VDD VSS inv16
+* clock buffer for the 22 input flops, on the flops' supply
+xck0 CLK ck0 VDDK VSS inv4
+xck1 ck0 CLKI VDDK VSS inv16
+xck2 CLKI CLKB VDDK VSS inv16
 
 * start window
 * The window opens six gates after CLKI, later than the flops' clock-to-Q, so that

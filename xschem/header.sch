@@ -6,8 +6,8 @@ S {}
 E {}
 T {standby header of the drivers: REFEN low takes VDDH off VDD} -40 -300 0 0 0.4 0.4 {}
 T {unit inverter, static load} -40 240 0 0 0.2 0.2 {}
-T {L 0.25u leaks a sixth of L 0.13u at fast; 60 um holds the rail within 50 mV while PREB rises at slow} 300 -250 0 0 0.2 0.2 {}
-T {twelve fingers of 5u} 460 -125 0 0 0.2 0.2 {}
+T {a unit of 20 um, repeated for each rail's load; L 0.25u leaks a sixth of L 0.13u at fast} 300 -250 0 0 0.2 0.2 {}
+T {four fingers of 5u} 460 -125 0 0 0.2 0.2 {}
 N 120 -200 120 -130 {}
 N 120 -130 120 -100 {}
 N 120 100 120 130 {}
@@ -26,7 +26,7 @@ N -40 -200 600 -200 {}
 N -40 200 600 200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPINV w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MNINV w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MHEADER w=60u l=0.25u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MHEADER w=20u l=0.25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {ipin.sym} -40 0 0 0 {name=p1 lab=REFEN}
 C {opin.sym} 600 0 0 0 {name=p2 lab=VDDH}
 C {iopin.sym} -40 -200 0 1 {name=p3 lab=VDD}

@@ -44,7 +44,8 @@ cosim-check: cosim
 	@grep -i "error\|pass\|fail" build/cosim/cosim_check.log | tail -3
 
 # the drawn cells into build/layout: each script in layout/ but the rules that they all source
-LAYOUT_SCRIPTS := $(filter-out layout/rules.tcl,$(wildcard layout/*.tcl))
+# The bank places the other drawn cells, so it runs last.
+LAYOUT_SCRIPTS := $(filter-out layout/rules.tcl layout/bank.tcl,$(wildcard layout/*.tcl)) layout/bank.tcl
 layout:
 	@mkdir -p build/layout
 	for script in $(LAYOUT_SCRIPTS); do \

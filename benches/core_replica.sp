@@ -7,7 +7,7 @@ replica bit-line fall at trim code 0
 vdd vdd 0 {vdd}
 
 xdut rbl rwl vdd 0 replica
-xbase rbl 0 cap_cmim w=3.0e-6 l=3.0e-6
+xbase rbl 0 cap_cmim w=2.2e-6 l=2.2e-6
 
 * an ideal 100 ps word-line edge
 vrwl rwl 0 pwl(0 0 0.7n 0 0.8n {vdd})

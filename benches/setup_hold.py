@@ -216,8 +216,7 @@ def flop_deck(title, changes, vdd, temp, end):
     lines += [f"xcb{bit} bl{bit} 0 cparasitic c=2.7169f" for bit in range(sram.BITS)]
 
     lines += ["", "* wire loads of wispram_core"]
-    for net, load in [("clki", "8f"), ("clkb", "8f"), ("preb", "6f"), ("sae", "6f"), ("w0en", "6f"), ("w1en", "6f"),
-                      ("vref", "6f"), ("wlen", "5f"), ("wl2en", "5f"), ("vddht", "5f")]:
+    for net, load in [("clki", "8f"), ("clkb", "8f"), ("vddht", "5f")]:
         lines.append(f"xw{net} {net} 0 cparasitic c={load}")
 
     lines += ["", *sources(changes, vdd, end)]

@@ -376,6 +376,16 @@ MACRO = [
 CORE = [
     Line("array_read: BL0 falls 150 mV after WL0, ps", ("array_read",), 1, source="extracted", core=True),
     Line("replica_fall: RBL falls to half supply after RWL, code 0, ps", ("replica_fall",), 1, source="extracted", core=True),
+    Line("column_restore: BL0 from 0 V to 95 % of VDD after PREB falls, ps", ("column_restore",), 1, source="extracted",
+         core=True),
+    Line("column_pulldown: BL0 from VDD to 10 % after W0EN rises, ps", ("column_pulldown",), 1, source="extracted",
+         core=True),
+    Line("senseamp_trip: trip point against VREF, mV", ("senseamp_trip",), 2, source="extracted", core=True),
+    Line("senseamp_offset: trip point, mean -/+ 3 sigma of {samples} samples, mV", ("senseamp_offset",), 1,
+         source="extracted", core=True),
+    Line("wlrow_rise: WL0 to 90 % after WLEN, ps", ("wlrow_rise",), 1, source="extracted", core=True),
+    Line("wlrow_fall: WL0 to 10 % after WLEN falls, ps", ("wlrow_fall",), 1, source="extracted", core=True),
+    Line("bank_read: wrong reads of word 0 through the drawn bank", ("bank_read",), source="extracted", core=True),
 ]
 
 REVIEW = [

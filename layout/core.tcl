@@ -259,5 +259,5 @@ file mkdir build/layout
 draw_cell bitcell 0
 draw_cell bitcell_tied 1
 draw_array array 16 16
-draw_replica replica 16 5
+draw_replica replica 16 7
 quit -noprompt

@@ -3,11 +3,11 @@
 source layout/rules.tcl
 
 # device widths, as in xschem/wlrow.sch
-set wNandN  0.90
+set wNandN  1.60
 set wNandP  0.60
-set wNandPA 0.60  ;# the enable's p device, which may grow to 1.0
-set wDriveN 0.40  ;# may grow to 1.0
-set wDriveP 0.80
+set wNandPA 1.60
+set wDriveN 1.60
+set wDriveP 2.20
 
 # Gates run along X here, so every width is drawn along X and grows the cell's width, never its
 # height. The rows are those of the array: VSS rail at y = 0, VDD and VDDH at the top, and odd rows
@@ -284,6 +284,12 @@ pin WL2 metal3 [expr {$cellWidth - 0.10}] $wl2Mid
 pin VDDH metal1 [expr {$cellWidth - $strapClear - 0.30}] $height
 pin VDD metal1 0.30 $height
 pin VSS metal1 [expr {$cellWidth - 0.10}] 0
+
+# where the bank finds the row's edge and vertical lines, since they move with the device widths
+set place [open build/layout/wlrow_place.tcl w]
+puts $place [format "set rowWidth %.3f\nset rowEnables {WLEN %.3f WL2EN %.3f}\nset rowVdd %.3f\nset rowVddh %.3f" \
+                 $cellWidth $enableX $enable2X $vddX $vddhX]
+close $place
 
 box values 0 0 $cellWidth $height
 finish wlrow [format "%.3f x %.3f um at the row pitch, area %.1f um2" $cellWidth $height [expr {$cellWidth * $height}]]

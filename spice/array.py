@@ -22,7 +22,7 @@ OUTPUTS = ("spice/array.spice", "spice/replica.spice")
 
 ROWS = 16          # words
 COLS = 16          # bits
-K = 5              # replica cells whose WL is on RWL (the timing block sets it); the other 16 - K are load
+K = 7              # replica cells whose WL is on RWL (the timing block sets it); the other 16 - K are load
 
 # drawn pitch (layout/core.tcl), um
 # Across the column the gates run along the bit line, so no poly end cap faces the next column (DR13).

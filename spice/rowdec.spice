@@ -35,8 +35,6 @@ xwire_high0 high0 VSS cparasitic c=5f
 xwire_high1 high1 VSS cparasitic c=5f
 xwire_high2 high2 VSS cparasitic c=5f
 xwire_high3 high3 VSS cparasitic c=5f
-xwire_wlen WLEN VSS cparasitic c=5f
-xwire_wl2en WL2EN VSS cparasitic c=5f
 
 * rows 0 to 3
 xrow0 WLEN WL2EN low0 high0 WL0 WL2_0 VDDH VDD VSS wlrow

@@ -101,17 +101,11 @@ xhdrd0 REFEN VDDHD VDDD VSS header
 xhdrd1 REFEN VDDHD VDDD VSS header
 
 * estimated wire loads of the control lines
-* Lengths: clock about 80 um across the flops, the column controls and VREF about 55 um
-* across 17 columns, the enables about 45 um along the decoder, at about 0.1 fF/um on Metal2.
+* The clock runs about 80 um across the flops, at about 0.1 fF/um on Metal2. PREB, SAE,
+* VREF, W0EN and W1EN cross the drawn column and amplifier slices, and WLEN and WL2EN the
+* drawn word-line rows, whose extraction carries them.
 xwclk CLKI VSS cparasitic c=8f
 xwclkb CLKB VSS cparasitic c=8f
-xwpreb PREB VSS cparasitic c=6f
-xwsae SAE VSS cparasitic c=6f
-xww0 W0EN VSS cparasitic c=6f
-xww1 W1EN VSS cparasitic c=6f
-xwvref VREF VSS cparasitic c=6f
-xwwl WLEN VSS cparasitic c=5f
-xwwl2 WL2EN VSS cparasitic c=5f
 * VDDHD runs along the decoder and VDDHT along the timing block, about 50 um each
 xwvddhd VDDHD VSS cparasitic c=5f
 xwvddht VDDHT VSS cparasitic c=5f

@@ -57,7 +57,9 @@ class Copy:
 class Reader(unittest.TestCase):
     def test_printed(self):
         found = printed(CASES / "results_run" / "spec" / "checkerboard" / "slow" / "command.log")
-        self.assertEqual(found, {"access_ns": 3.1, "energy_pj": 3.0, "code": 2.0})
+        self.assertEqual({name: found[name] for name in ("access_ns", "energy_pj", "code", "stage_sae_ns")},
+                         {"access_ns": 3.1, "energy_pj": 3.0, "code": 2.0, "stage_sae_ns": 1.9})
+        self.assertEqual(len(found), 24)
 
     def test_name_not_printed_fails(self):
         found = printed(CASES / "results_run" / "spec" / "march" / "typ" / "command.log")
@@ -121,6 +123,13 @@ class Figures(unittest.TestCase):
         self.assertEqual(table_line(macro, "march_typ: March C- fails, whole array")[2], "0 (166 cycles in 6 parts)")
         self.assertEqual(table_line(timing, "replica bit line to half supply after RWL, code 0, replica column alone")[1:6],
                          ["0.120", "0.180", "0.090", "-", "-"])
+
+        # energy by block: a read / a write at each corner, the blocks summed into their plan's line
+        energy = blocks["README.md"]["energy"]
+        self.assertEqual(table_line(energy, "timing, replica, SAE and PREB drivers")[1:3], ["0.35 / 0.35", "0.735 / 0.735"])
+        self.assertEqual(table_line(energy, "total")[2:7],
+                         ["3.500 / 3.500", "3.000 / 3.000", "4.500 / 4.500", "3.100 / 3.100", "3.200 / 3.200"])
+        self.assertEqual(table_line(timing, "CLK to SAE at half supply")[1:6], ["(1.200)", "(1.900)", "(0.850)", "(1.700)", "(1.600)"])
 
         # several rows in one line, and each kind of status
         self.assertEqual(table_line(review, "dr6_idle, dr6_errors, dr6_states_set")[1:5], ["at most 0", "-", "0, 0, 0", "0, 0, 0"])

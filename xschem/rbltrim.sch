@@ -7,7 +7,7 @@ E {}
 T {replica bit-line load and trim: a fixed load, and binary-weighted loads switched onto RBL by TRIM[2:0]} -60 -680 0 0 0.4 0.4 {}
 T {Transmission gates pass RBL from VDD down to the trip level: a PMOS alone cuts off near the trip, an NMOS near VDD} -60 -640 0 0 0.25 0.25 {}
 T {switch widths scale with their load, so each unit sees the same RC} -60 -610 0 0 0.25 0.25 {}
-T {fixed load: sets code 0, about 14 fF, small enough for RBL to reach half supply within 200 ps of RWL at slow} 1300 315 0 0 0.2 0.2 {}
+T {fixed load: sets code 0, about 7.6 fF, beside the 19 fF of the extracted RBL} 1300 315 0 0 0.2 0.2 {}
 T {one unit: the smallest MIM, about 2.1 fF} 400 290 0 0 0.2 0.2 {}
 T {two units} 840 290 0 0 0.2 0.2 {}
 T {four units} 1280 290 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {sg13g2_pr/cap_cmim.sym} 880 170 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=2.28e
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 60 0 0 {name=MS2 w=2.4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 60 0 1 {name=MN2S w=1.2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 170 0 0 {name=C2 model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1640 100 0 0 {name=CBASE model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1640 100 0 0 {name=CBASE model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=MP0 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -340 0 0 {name=MP1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

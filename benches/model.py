@@ -28,10 +28,11 @@ WORDLINE_TAIL = 4e-9
 STEP = 100e-12
 
 # Replica and amplifier benches take one slot per event: precharge, release, then the edge under test. RBL falls to
-# 0 V in every read and needs nanoseconds of precharge at slow, so each slot gives it most of an idle cycle.
+# 0 V in every read and needs nanoseconds of precharge at slow, so each slot gives it most of an idle cycle. The
+# replica's slot leaves SAE a whole cycle after T1, so that a replica slower than the read timeout is still timed.
 SETTLE = 5e-9
 VREF_SETTLE = 20e-9
-REPLICA_SLOT = 8e-9
+REPLICA_SLOT = 15.8e-9
 REPLICA_RELEASE = 5e-9
 AMPLIFIER_SLOT = 7e-9
 AMPLIFIER_RELEASE = 3e-9
@@ -224,13 +225,13 @@ def replica_bench(paths, vdd, temp, folder):
         "xt1a go t1n vdd 0 inv",
         "xt1b t1n t1 vddht 0 inv4",
         "xt2 t1 vdd t2 t2b vdd 0 dly",
-        "xwle1 saeb t1 t2b wlenb vdd 0 nand3",
-        "xwle2 saeb t1 t2b wlenb vdd 0 nand3",
-        "xwle3 saeb t1 t2b wlenb vdd 0 nand3",
-        "xwld wlenb wlen vddht 0 inv16",
+        "xwle saeb t1 t2b wlenb vdd 0 nand3",
+        "xwld wlenb wlen vddht 0 inv4",
         "xw0e t1 t2b 0 w0enb vdd 0 nand3",
         "* replica word line, column, trim and trip",
-        "xrwr t1 0 saeb vdd rwl rwl2_idle vddht vdd 0 wlrow",
+        "xrdl1 t1 rwl_delay_n vdd 0 inv",
+        "xrdl2 rwl_delay_n rwl_delay vdd 0 inv",
+        "xrwr rwl_delay 0 saeb vdd rwl rwl2_idle vddht vdd 0 wlrow",
         "xrep rbl rwl vdd 0 replica",
         "xrpc rbl preb 0 0 0 0 vdd 0 column",
         "xrtr rbl trim0 trim1 trim2 vdd 0 rbltrim",

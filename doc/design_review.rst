@@ -102,6 +102,11 @@ The plan's layout and simulation budget were read again after the first whole ci
      - serious
      - The self-test controller takes a first and a last element, and the march bench runs one part per March element (16 or 32 operations), each its own ngspice process from an .ic background to a check of every cell. CI runs half the cores' worth of parts at once and sets signoff's -j so that the parts and the other benches together never exceed the cores. The checkerboard's sequence is 51 cycles in place of 64.
      - The CPU time of every bench and the wall time of the CI run in the README's simulation budget (the CI run of 8642a50: 72.7 minutes of wall time on 8 cores, 479 core-minutes with the planted faults, over the 380 of the plan on a machine that runs every deck about 1.5 times slower than the one the plan was set on, and no ngspice process over 25.2 minutes); ``march_parts`` (all six parts ran to their end).
+   * - DR18
+     - A plain larger divider for the reference's energy: at 16.7 uA the time constant with the bypass and the 17 samples grows from 14 to about 33 ns and dr3_settle_refen to about 120 ns, and halving the bypass doubles the kickback past its 5 mV bound.
+     - major
+     - The reference divider is unchanged (40 uA while REFEN is high), and the energy work took the word-line and write-phase levers instead. The reference's share is printed as a block of its own by the checkerboard (0.63 pJ a cycle at fast), so a later change of the divider is judged against both bounds and its energy at once.
+     - ``dr3_settle_refen`` and ``dr3_vref_error`` (unchanged rows, every CI run); the checkerboard's energy of the reference at every corner (the README's energy by block).
 
 Second reading of the plan
 --------------------------
@@ -130,3 +135,43 @@ Second reading of the plan
      - major
      - The timed model reports any access while REFEN is low or within T_WAKE (100 ns) of its rise, returns X for such reads and marks such a write's word unknown. The README and the datasheet state that CE must be low while REFEN is low and for 100 ns after it rises.
      - ``bist_bench``: reads with REFEN low and within the wake window return X, writes there leave their word X, a read just past the wake window returns its word, and March C- with REFEN low fails at word 0.
+
+Review of the drawn core
+------------------------
+
+A review of the drawn array and replica column asked for five repairs before the periphery was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R1
+     - The README and the datasheet quoted the write margin as 262.7 mV, the mean plus three sigma, where the row judges the mean minus three sigma (167.6 mV).
+     - major
+     - Every results table of the README and the datasheet is written from a run's spec/values.csv by doc/results_tables.py (``make results-tables``), which quotes the figure that the row judges and names the run.
+     - tests/test_results_tables.py (a 3-sigma row takes its first value; every row of both configurations has a line); the tables of the final CI run.
+   * - R2
+     - The datasheet said the extracted bit lines carry about three times the schematic's estimate, where the README gave 21 fF against 18 fF.
+     - minor
+     - Both documents give the extracted wiring (about 21 fF a bit line), the schematic's first estimate (2 to 3 fF) and the hand estimate at the drawn pitch in spice/array.py (18 fF), each named.
+     - Read in the README's layout section and the datasheet's power section.
+   * - R3
+     - The extraction's wiring capacitance is the same at every corner, while the slow and fast corners take the kit's wcs and bcs capacitors.
+     - major
+     - Magic writes the wiring as plain capacitors, which no corner scales; the kit's own device for extracted wiring, cparasitic, scales by 1.1 at wcs and 0.9 at bcs. ``make wiring-spread`` (benches/wiring_spread.py) reruns the codes bench at slow and fast with the wiring scaled so, beside the bench as signed off. The finding stands in signoff/pending as a tool item.
+     - ``make wiring-spread``, recorded in the design notes; the pending row ``extraction:wiring_corners``.
+   * - R4
+     - benches/sram.py and benches/reduced.py imported each other.
+     - minor
+     - BenchError lives in benches/bench_error.py, which both import, and sram imports reduced at its top.
+     - The unit tests import every bench module.
+   * - R5
+     - The amplifier's schematic PNG was too small to read, and doc/layout.png showed no device.
+     - minor
+     - doc/schematic_png.py draws every schematic at a fixed 0.8 pixel a unit, so the amplifier's comes out 2,816 pixels wide, and doc/layout_png.py adds doc/bitcell_layout.png, one bitcell at about 200 pixels a micrometre with its port labels.
+     - ``make schematic-png`` and ``make layout-png``, whose PNGs are committed.

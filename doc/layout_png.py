@@ -13,19 +13,20 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ["array", "replica"]
+CELLS = ["bank", "replica"]
 WIDTH = 700
 CLOSE_UP = 600
 
 drawn = [ROOT / "build/layout" / f"{cell}.gds" for cell in CELLS]
 drawn = [path for path in drawn if path.exists()]
-if not drawn or drawn[0].stem != "array":
-    raise SystemExit("build/layout/array.gds is missing: run make layout")
+if not drawn or drawn[0].stem != "bank":
+    raise SystemExit("build/layout/bank.gds is missing: run make layout")
 
-# the replica column stands to the right of the array's column 15, as it will in the core
+# the replica column stands to the right of the bank, beside its VDD strap
 layout = db.Layout()
 top = layout.create_cell("core")
-x = 0.0
+# each cell's origin is the array's lower left corner, so the replica stands level with the array's rows
+x, lift = 0.0, None
 for path in drawn:
     part = db.Layout()
     part.read(str(path))
@@ -33,7 +34,8 @@ for path in drawn:
     copy = layout.create_cell(cell.name)
     copy.copy_tree(cell)
     box = copy.dbbox()
-    top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    lift = -box.bottom if lift is None else lift
+    top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, lift)))
     x += box.width() + 2.0
 
 

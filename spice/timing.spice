@@ -41,17 +41,15 @@ xt4 t3 actd t4 t4b VDD VSS dly
 
 * word-line enables
 * SAE ends WLEN at once in a read; it never fires in a write.
-* Three NAND3 in parallel and an inv16 drive WLEN's 16 enable gates, so the word line
-* closes soon after SAE.
-xwle1 saeb t1 t2b wlenb VDD VSS nand3
-xwle2 saeb t1 t2b wlenb VDD VSS nand3
-xwle3 saeb t1 t2b wlenb VDD VSS nand3
-xwld wlenb WLEN VDDH VSS inv16
+* WLEN and WL2EN stay on inv4: inv16 drivers closed the word line 55 ps sooner at fast
+* but cost 0.1 pJ a read and 0.2 pJ a write themselves.
+xwle saeb t1 t2b wlenb VDD VSS nand3
+xwld wlenb WLEN VDDH VSS inv4
 xw0e t1 t2b WEQ w0enb VDD VSS nand3
 xw0d w0enb W0EN VDDH VSS inv4
 xw1e t3 t4b WEQ w1enb VDD VSS nand3
 xw1d w1enb W1EN VDDH VSS inv4
-xw2d w1enb WL2EN VDDH VSS inv16
+xw2d w1enb WL2EN VDDH VSS inv4
 
 * precharge off during the access, on again in the restore gap of a write
 * Three NAND2 in parallel make one gate of three times the drive for the PREB driver.
@@ -75,9 +73,10 @@ xrs4 rst rstb VDD VSS inv
 xrpc RBL PREB VSS VSS VSS VSS VDD VSS column
 
 * RWL comes from a word-line row of its own, so its gate and driver match the array's rows.
-* It starts from T1 itself, two gates ahead of the rows' WLEN, since the SAE path behind the
-* replica, loaded by the drawn amplifiers, now takes about 510 ps at slow.
-xrwr t1 0 saeb WEQB RWL rwl2_idle VDDH VDD VSS wlrow
+* The pair holds it back by two gates, as WLEN's gate and driver hold the rows.
+xrdl1 t1 rwl_delay_n VDD VSS inv
+xrdl2 rwl_delay_n rwl_delay VDD VSS inv
+xrwr rwl_delay 0 saeb WEQB RWL rwl2_idle VDDH VDD VSS wlrow
 xrtr RBL TRIM0 TRIM1 TRIM2 VDD VSS rbltrim
 xtrip RBL trip VDD VSS inv
 

@@ -186,13 +186,20 @@ The second, tests/faults/reference_footer.patch, places the reference's footer s
 
 ## Layout rules
 
-The array and the replica column are drawn in Magic under the kit's ordinary logic rules by one script, layout/core.tcl (`make layout`, into build/layout). It draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column, each as a cell of its own (picture below, from `make layout-png`). The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2 at the array pitch; signoff prints 8.92 um2 for the lone cell, whose ties reach past its edges), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The single bit line reaches both access devices through a Metal1 strap across the cell. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The replica column holds 16 tied cells in the array's orientation and pitch, five of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column. The tied cell's Metal3 word line stops 0.265 um short of its edges, so the column can abut the array's column 15 without joining the array's word lines.
+The array, the replica column and the periphery that repeats at the array's pitch are drawn in Magic under the kit's ordinary logic rules, each by a short script in layout/ (`make layout`, into build/layout) that sources the rules, the bitcell's pitch and tracks and the drawing procedures in layout/rules.tcl. layout/core.tcl draws the bitcell, the tied replica cell, the 16 x 16 array and the replica column. The cell is 2.95 um along the word line and 2.42 um along the bit line (7.14 um2 at the array pitch; signoff prints 8.92 um2 for the lone cell, whose ties reach past its edges), with the gates running along the bit line so that no poly end cap faces the next column, and a substrate and well tie in every cell, shared with the mirrored row. The single bit line reaches both access devices through a Metal1 strap across the cell. The array mirrors every other row so that neighbouring rows share rails and ties, joins the VSS and VDD rails with a Metal1 strap at each side, and measures 48.4 x 39.1 um. The replica column holds 16 tied cells in the array's orientation and pitch, seven of them on RWL and the rest with their word line at VSS, and a grounded Metal2 shield at the bit-line spacing on its outer side in place of a neighbouring column.
 
-signoff/core.toml signs off the four drawn cells on their own: the kit's DRC, LVS against spice/array.spice and spice/replica.spice (which spice/array.py types out, with no wire loads), extraction of capacitance, one row on the array alone (a cell reading 0 onto its extracted bit line) and one on the replica column alone (its line's fall with the code-0 load), at typical, slow and fast. Its planted fault puts one Via2 of the bitcell on the WL track, and LVS must fail.
+The periphery at the pitch has three leaf cells. The column slice (layout/column.tcl, 2.95 x 5.28 um) holds the precharge device and both pull-down stacks under each bit line, with BL running through it on Metal2, PREB, W0EN and W1EN across it on Metal3, and D and DB rising on Metal4. The sense amplifier (layout/senseamp.tcl, 5.90 x 16.90 um) is two columns wide: the amplifiers stand in two staggered rows, the odd column's mirrored under the even one's, the input pair is one diffusion mirrored about its shared tail with the same metal over both sides, and the sample capacitor's MIM (4.40 x 4.705 um, the schematic's area) lies over the amplifier. The word-line row (layout/wlrow.tcl, 28.3 x 2.42 um) holds the NAND3 and driver of WL and of WL2 for one row, abuts the array's left edge with both word lines on Metal3 at the array's heights, and is mirrored for odd rows as the array's rows are; its gates run along the word line, so its device widths grow its length and never its height. layout/bank.tcl places the array with 16 column slices under it, the 16 amplifiers in their two rows below, and the 16 word-line rows to its left, with the predecoded lines running down the rows on Metal2. The flops, the predecoders, the timing block and the reference stay schematic with estimated wire loads.
 
-signoff/wispram.toml gives the array and the replica their layouts, so every bench of the macro simulates their extraction. The extraction puts about 21 fF of wiring on each bit line and 19.3 fF on the replica bit line, and 18 fF on each word line, most of it to the WL2 track of the same row. The hand estimate in spice/array.py's header, at the drawn pitch with the Metal1 straps, gives 18 fF for a bit line and 20 fF for a word line.
+signoff/core.toml signs off every drawn cell on its own and the bank as one cell: the kit's DRC, LVS against the schematics (spice/array.spice, spice/replica.spice and spice/bank.spice, with no wire loads), extraction of capacitance, and a row on each block alone at typical, slow and fast: a cell reading 0 onto its extracted bit line, the replica's fall with the code-0 load, the column restoring and pulling down an extracted bit line, the amplifier's trip point and its spread over 30 mismatch samples, the word-line row driving an extracted word line up and down, and one word read as 0 and as 1 through the bank's drawn driver, bit line, column and amplifier. Its planted fault puts one Via2 of the bitcell on the WL track, and LVS must fail.
 
-![The drawn array and, on its right, the replica column](doc/layout.png)
+signoff/wispram.toml gives every drawn cell its layout, so every bench of the macro simulates its extraction, and the estimated wire loads of PREB, SAE, VREF, W0EN, W1EN, WLEN and WL2EN, which the slices and rows now carry, are gone from the SPICE levels. The extraction puts about 21 fF of wiring on each bit line and 19.3 fF on the replica bit line, and 18 fF on each word line, most of it to the WL2 track of the same row. The schematic first carried 2 to 3 fF of estimated wire on a bit line; the hand estimate in spice/array.py's header, at the drawn pitch with the Metal1 straps, gives 18 fF for a bit line and 20 fF for a word line.
+
+![The drawn bank (word-line rows, array, column slices and amplifiers) and, on its right, the replica column](doc/layout.png)
+
+A close-up of one bitcell, with its ports labelled:
+
+![One bitcell](doc/bitcell_layout.png)
+
  The kit's KLayout DRC deck, which signoff runs in full on every drawn block, holds the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f and M2.e to M5.f), so the project writes no second check of them.
 
 ## Benches

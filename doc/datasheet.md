@@ -196,19 +196,21 @@ In standby a 60u/0.25u PMOS header, off while REFEN is low, takes the supply off
 
 ## Area
 
+<!-- results: area -->
+<!-- end results -->
+
+The rest of the macro is not drawn yet, so its outline is not known. Estimated, not measured:
+
 | Block | Area, um2 | Source |
 |---|---|---|
-| array, 16 x 16 cells, 48.4 x 39.1 um | 1,893 | drawn, measured |
-| replica column, 16 tied cells and shield, 5.1 x 39.1 um | 200 | drawn, measured |
-| bitcell alone (7.14 um2 at the array pitch) | 8.92 | drawn, measured |
-| periphery devices, about 1,410 transistors at the kit's standard-cell density (1.6 um2 a transistor) | about 2,260 | estimated |
-| MIM capacitors: reference bypass (2,508), 17 amplifier samples (352), replica trim (18) | about 2,880 | estimated, may lie above the logic |
+| flops, predecoders, timing block with its replica slice and dummy amplifier, and reference switch, about 610 transistors at the kit's standard-cell density (1.6 um2 a transistor) | about 980 | estimated |
+| MIM capacitors: reference bypass (2,508) and replica trim (18) | about 2,530 | estimated, may lie above the bank between Metal5 and TopMetal1 |
 | reference resistors (rppd, 1 um wide, 115 um long) | about 115 | estimated |
 | self-test controller, if placed beside the macro | 9,399 of cells | logic, OpenROAD |
 
-The periphery is not drawn yet, so the macro's outline is not known. The MIM capacitors sit between Metal5 and TopMetal1 and can be placed above the periphery's logic.
+The amplifiers' sample capacitors already lie over the amplifiers in the bank, between Metal5 and TopMetal1, so the reference's bypass must find room above the array and the word-line rows.
 
-![The drawn array and, on its right, the replica column](layout.png)
+![The drawn bank and, on its right, the replica column](layout.png)
 
 ## Against the flip-flop store
 
@@ -218,7 +220,7 @@ The store that wispram replaces was rebuilt from the same ports (rtl/ffstore.sv)
 |---|---|---|---|
 | standby current at fast, uA | 29.78 | 1.915 | 16 |
 | energy per access at typical, pJ | 18.97 | 3.215 | 5.9 |
-| area, um2 | 27,918 of cells (1,277 cells) | 2,093 drawn, about 4,500 to 7,300 with the estimated periphery | about 4 to 6 |
+| area, um2 | 27,918 of cells (1,277 cells) | 6,253 drawn (bank and replica column), about 7,350 with the estimated periphery and about 9,900 with the reference's bypass beside the bank | about 3 to 4 |
 
 Most of the store's energy goes to clocking its 272 flops and their tree on every edge, since the flow does not gate the clock. A read that changes no Q still takes 16.9 pJ there.
 

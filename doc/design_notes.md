@@ -158,3 +158,38 @@ The CI run of 6ae8870 (2026-12-26) passed but took 99.9 minutes, against the pla
 The model bench now runs its short read, its longest run, beside the block benches, which cuts a corner from about 6 to 3.5 minutes (model bench at typical, 2026-12-26). CI gives signoff one job more than the cores that the march parts leave, and the own rows whose benches run longest (trim_start, setup_hold, powerup) come first among the own rows, so that they start while the locked rows' benches still run.
 
 The CI run of 8642a50, with these changes and the same circuits, took 72.7 minutes: the rows ended at 59 minutes and the faults 12.5 minutes later, the replica-load fault again the longest. It ran 479 core-minutes of ngspice, over the plan's cap of 380, since the machine's cost per deck did not change.
+## Energy by block at fast
+
+With each block on its own supply inside wispram_core, the checkerboard at fast (`signoff sim`, 2026-12-27, the circuits of 7282a8e) drew 4.16 pJ an access: for a read and a write, the amplifiers 1.83 and 0.02 pJ, the timing block 0.97 and 1.14, the reference 0.64 and 0.63, the flops and clock 0.47 and 0.53, the columns 0.28 and 1.48, the decoder 0.06 and 0.13, the array 0.00 and 0.15. The plan's lines at typical are 0.40, 0.35, 0.24, 0.35, 0.15 and 0.70, 0.10 and 0.15. The amplifiers are four times their line. A bench of one amplifier at fast gave 125 fJ a read: its two first-stage nodes discharge fully under SAE and are recharged when SAE falls (34 fJ), the NOR latch races while both fall (about 60 fJ with its output), and Q's 20 fF load takes the rest. The write's 1.48 pJ of the columns is 24 line swings: the 8 lines pulled in phase 1, the 8 pulled in phase 2, and the 8 lines whose cells store 0 and discharge them for the whole of phase 1.
+
+## Meters of the block supplies read negative
+
+The first checkerboard with the block meters stopped with "the blocks draw -4.1636 pJ a cycle, the VDD pin 4.1636 pJ". A meter is a 0 V source from VDD to the block's supply, so its current is positive where the VDD pin's is negative. energy_pj takes a meter flag that turns the sign, and the sum of the blocks now matches the pin within 1 %, which the bench checks on every run.
+
+## Word-line row short of its rise and fall rows
+
+The first drawn word-line row kept the schematic's driver (0.8u p, 0.4u n), sized when the word line was a 10 fF estimate. On the extracted 22 fF line its rows missed at every corner: at slow WLEN to WL0 at 90 % took 427 ps against 250, and the fall to 10 % 462 ps against 200. With the driver at 2.2u/1.6u, the enable's NAND3 p device at 1.6u and its n stack at 1.6u, the row takes 247 and 184 ps at slow, 170 and 127 at typ, 130 and 100 at fast (`signoff sim` of signoff/core.toml, 2026-12-27). The cell grew from 19.7 to 28.3 um along the word line and stays one row pitch tall.
+
+## Replica word line no longer tracked the rows
+
+With the rows' drivers widened and the amplifiers and column slices extracted, the model bench's short read at fast gave 465 mV of read-0 swing at code 0, where the replica had been tuned for about 230 mV (`signoff sim` of the model bench at slow and fast, 2026-12-27). Two things moved. The word lines rose about 90 ps sooner after T1 at slow, and the path from RBL to SAE took 513 ps in place of 444, since SAE now carries the drawn amplifiers' bus and RBL the drawn column slice and dummy amplifier, where the schematic carried a 6 fF estimate. RWL now comes from a word-line row of its own behind the same two-inverter delay, so its gate and driver are the rows' own, seven tied cells sit on RWL in place of five, and the fixed load in rbltrim went from 14 to 7.6 fF. The short read then gives 215, 203 and 234 mV at code 0 at slow, sf and fast, and the trim step is about 10 mV.
+
+The planted replica-load fault had drawn the fixed load at ten times its area. With the faster replica that left every read complete (model_agreement 1.9 % at slow), and at a hundred times the replica bench's slot ended before SAE rose, so the bench stopped and signoff counted no catch. The replica bench's slot now gives SAE a whole cycle after T1, and the fault draws the load at a hundred times its area: the transistors' reads never complete at slow while the model's still do, and model_agreement reads 100 %.
+
+## Bank assembled twice over
+
+After the word-line row grew, Magic's check of the bank reported 24 rules broken across the driver column and the array's left columns. The bank's .mag from the earlier run was loaded and erased, but erase leaves subcell instances, so the old rows stayed beside the new, wider ones. layout/bank.tcl now deletes its .mag before it starts, and takes the row's width and vertical lines from a file that layout/wlrow.tcl writes.
+
+## Bank read at a fixed SAE time failed at slow
+
+The bank's read row first fired SAE at a fixed time, 250 ps after WL0 at half supply at typical. At slow that came 168 ps after WL0, BL0 had fallen 38 mV, and all 16 reads of 0 came out 1. In the macro the replica places SAE after the word line at every corner, so the bench now finds WL0 at half supply in a first run and fires SAE 250 ps after it.
+
+## Energy at every corner: three attempts
+
+The energy row of our own (at most 4 pJ at every corner, aiming at 3.2) missed at fast, where the drawn periphery adds to the 4.16 pJ of the schematic one. Each attempt was measured on the model bench's short read (writes and reads of word 0) at slow and at fast, run by hand from the bench's own deck with the corner's netlist, 2026-12-27; the figures below are per cycle of that deck, not the checkerboard's.
+
+1. The word line closed 340 to 490 ps after SAE, and the plan's first lever is to close it within 150 ps. WLEN's gate went to three NAND3 in parallel driving an inv16, and the rows' drivers grew (the row itself needed that for its own rows). The close came to 330 ps at slow and 133 ps at fast, but a read cost 0.08 pJ more at slow and a write 0.17 pJ more: the wider enables and drivers switch every access, and the charge that a read-0 line loses after SAE is small next to them. The close cannot reach 150 ps at slow through WLEN, whose path from SAE is four gates deep to the word line.
+2. Write phase 1 ended by a chain of inverters after T1, in place of the dly cell, so that a half-selected cell discharges its line for a shorter time. With 10 inverters for both phases, phase 2 at slow was too short for a cell to take a 1 from the WL2 side (680 ps after its line fell), and the write failed. With 14 inverters for phase 1 only, a write cost 0.12 pJ more at slow and 0.03 pJ more at fast, and a read 0.07 and 0.12 pJ more: the chain's own switching outweighs the half-select charge it saves, which at slow is a small part of the line. The dly cell stays.
+3. WLEN and WL2EN back on inv4 with one NAND3, keeping the rows as drawn: against attempt 1, 0.11 pJ less a read and 0.21 pJ less a write at fast, with the word line closing 187 ps after SAE there. RWL keeps the two-inverter delay in front of its row, which holds the replica's swing at code 0 at 215 mV at slow. This is built.
+
+The row stays in signoff/pending with the figure of the final CI run. The largest shares at fast are the amplifiers (about 1.8 pJ a read, four times their plan line), the columns' restore in a write and the timing block. The next lever is the amplifier: its first-stage nodes discharge fully under every SAE and its NOR latch races while both fall, so a smaller first stage or a latch that stops its own tail would cut most of it; it is drawn, so it needs a new layout.

@@ -126,9 +126,9 @@ The tests (the bench measurements against known answers, and the self-test contr
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/wispram.toml`; the drawn core has its own, `signoff run signoff/core.toml`. The project needs the `signoff` tool, which judges every row against the specification's limits. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
-`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, and `make ffstore` also simulates its standby and energy on the kit's cells, outside CI (the flip-flop store record in doc/ffstore.md). `make model-table RUN=... LABEL=...` writes the timed model's parameters at each corner from a recorded sign-off run, and `make datasheet-plots RUN=... LABEL=...` the datasheet's curves. `make results-tables RUN=... CORE=... LABEL=...` rewrites the results tables of this README and of the datasheet from a recorded sign-off run and the drawn core's run beside it (doc/results_tables.py). `make budget-table RUN=... CORE=... CI_LOG=... LABEL=...` writes the simulation budget below from the same run folders and the log that .ci/run printed (doc/budget_table.py). Each table stands between a `<!-- results: NAME -->` and an `<!-- end results -->` marker and must not be edited by hand, and the script fails on any figure that the run lacks or that it can't read. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics.
+`make flow` takes the self-test controller through the kit's stock OpenROAD flow (flow/run.sh, into build/flow) and prints its violations, worst slack at slow and fast and area, as the bist_flow bench does in the sign-off. `make flow-ffstore` takes the flip-flop store that the macro replaces (rtl/ffstore.sv) through the same flow, and `make ffstore` also simulates its standby and energy on the kit's cells, outside CI (the flip-flop store record in doc/ffstore.md). `make model-table RUN=... LABEL=...` writes the timed model's parameters at each corner from a recorded sign-off run, and `make datasheet-plots RUN=... LABEL=...` the datasheet's curves. `make results-tables RUN=... CORE=... LABEL=...` rewrites the results tables of this README and of the datasheet from a recorded sign-off run and the drawn core's run beside it (doc/results_tables.py). `make budget-table RUN=... CORE=... CI_LOG=... LABEL=...` writes the simulation budget below from the same run folders and the log that .ci/run printed (doc/budget_table.py). Each table stands between a `<!-- results: NAME -->` and an `<!-- end results -->` marker and must not be edited by hand, and the script fails on any figure that the run lacks or that it can't read. `make schematic-png` draws doc/bitcell.png, doc/senseamp.png and doc/dff.png from the schematics, and `make layout-png` draws doc/layout.png and doc/bitcell_layout.png from the layout.
 
-Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), and `make layout` draws the core into build/layout.
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings that the sign-off corners leave out (slow and cold at 1.32 V, fast and hot at 1.08 V, and each process corner with the opposite passives). Its figures are recorded in doc/crossings.md. `make reduced-check` runs the checkerboard at typical on the whole extracted array and on the reduced one, for the comparison in the review table (DR11), `make wiring-spread` reruns the codes bench at slow and fast with the extraction's wiring capacitance at the kit's wcs and bcs factors (design notes), and `make layout` draws the drawn cells and the bank into build/layout.
 
 Other tools used as installed on the machine: xschem (netlists), Magic (the drawn core), KLayout (its picture), ngspice 45 with its OSDI models and d_cosim, Verilator (the self-test library), Icarus Verilog (the stand-in memory of the cosim check, and the self-test's bist and reset benches), OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout at $FLOW_HOME (the self-test's flow), ImageMagick (`make schematic-png` only, outside CI), Python 3 with its standard library only.
 
@@ -206,7 +206,7 @@ A close-up of one bitcell, with its ports labelled:
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| checkerboard | trim procedure, then, from the inverse checkerboard set with .ic: word 0 read, written with the checkerboard, read, written with the inverse and read; every other word read, written with the checkerboard and read; word 0 read again (51 cycles) | function_typ, function, access, swing_low, swing_high, energy, dr1_release, dr3_vref_error, dr4_swing_at_code |
+| checkerboard | trim procedure, then, from the inverse checkerboard set with .ic: word 0 read, written with the checkerboard, read, written with the inverse and read; every other word read, written with the checkerboard and read; word 0 read again (51 cycles); each block of wispram_core on a supply of its own for energy by block, and the read path's stage times | function_typ, function, access, swing_low, swing_high, energy, energy_corners, dr1_release, dr3_vref_error, dr4_swing_at_code |
 | sense | per mismatch sample, its own trim procedure, then a checkerboard and its inverse on word 0 | function_mismatch |
 | march | trim procedure, then the self-test's March C- with the row-checkerboard background on the whole array through d_cosim, one element a part, the parts side by side, each from the background that the elements before it leave (set with .ic) to a check of every cell's level at its end | march_typ, march_parts, march_held_start |
 | write_margin | the bitcell alone, DC, both sides | write_margin |
@@ -219,6 +219,10 @@ A close-up of one bitcell, with its ports labelled:
 | setup_hold | edges of CE, WE, A and D moved against CLK on the input flops and timing block, searched in three rounds, then a write and read on the whole macro with every edge at its limit | dr5_setup, dr5_hold |
 | array (signoff/core.toml) | the extracted array alone: cell r0c0 reads 0 onto floating BL0 behind an ideal WL0 edge | array_read |
 | replica (signoff/core.toml) | the extracted replica column alone with the code-0 base MIM, RBL floating, RWL raised | replica_fall |
+| column (signoff/core.toml) | the extracted column slice on BL0 of the extracted array: the restore from 0 V after PREB falls, and the pull-down from VDD after W0EN rises with DB high | column_restore, column_pulldown |
+| senseamp (signoff/core.toml) | the extracted amplifier alone, its BL floating on 31.8 fF behind a precharge device: the trip point against VREF by halving, and its spread over 30 fixed-seed mismatch samples | senseamp_trip, senseamp_offset |
+| wlrow (signoff/core.toml) | the extracted word-line row driving WL0 and WL2_0 of the extracted array, WLEN stepped | wlrow_rise, wlrow_fall |
+| bank (signoff/core.toml) | the extracted bank: word 0 read as stored and inverted through its drawn drivers, bit lines, slices and amplifiers, SAE 250 ps after WL0 at half supply as a first run finds it | bank_read |
 | model | block benches for the timed model's parameters (word line, replica, amplifier), a short read of word 0 at codes 0, 3 and 7 on the reduced extracted array, and the model in Icarus with those parameters | model_agreement |
 | bist | Icarus: the self-test controller around the timed model (rtl/wispram_model.sv) with test parameters of its own: March C- on solid and checkerboard data, a stuck-at cell and a coupling fault caught at the right first address, sweeps whose smallest passing code is 4, 7 and none, X reads in standby, in the wake window and below the reference margin, and setup and hold violations | bist_bench |
 | bist_reset | Icarus: 40 resets under unknown and fixed-seed random inputs, every controller output checked on both edges during reset and after release | bist_reset |

@@ -193,3 +193,9 @@ The energy row of our own (at most 4 pJ at every corner, aiming at 3.2) missed a
 3. WLEN and WL2EN back on inv4 with one NAND3, keeping the rows as drawn: against attempt 1, 0.11 pJ less a read and 0.21 pJ less a write at fast, with the word line closing 187 ps after SAE there. RWL keeps the two-inverter delay in front of its row, which holds the replica's swing at code 0 at 215 mV at slow. This is built.
 
 The row stays in signoff/pending with the figure of the final CI run. The largest shares at fast are the amplifiers (about 1.8 pJ a read, four times their plan line), the columns' restore in a write and the timing block. The next lever is the amplifier: its first-stage nodes discharge fully under every SAE and its NOR latch races while both fall, so a smaller first stage or a latch that stops its own tail would cut most of it; it is drawn, so it needs a new layout.
+
+## First draws of the periphery against Magic's and the kit's checks
+
+The column slice's first draw broke six of Magic's rules: minimum area on the via-stack pads, a Metal1 overlap of Via1 short of the rule, and diffusion 0.07 um past the data gates where Act.c asks 0.23 um. The pads were lengthened, the strip's step moved to 0.23 um past the gate and the overlap widened, which left one Metal2 spacing (M2.b), cleared by trimming the PREB drop.
+
+The sense amplifier's 4.55 um square MIM needs a 5.75 um Metal5 plate, which comes 0.15 um from the next amplifier's plate against M5's 0.21 um. It is drawn 4.40 x 4.705 um, the same area and nearly the same perimeter, and the schematic keeps the square's figures, which LVS accepts. Dummy gates drawn over the input pair's diffusion and tied to the pair's drains became two extra devices in LVS, so they stand just off both ends of the diffusion as poly alone. The amplifier's trip bench first drove BL from an ideal source and read +18 mV, because only the sample node took the step when PREB rose; BL now floats on 31.8 fF behind a device of the column's precharge size, as in the macro, and the trip point is within 2.5 mV at every corner.

@@ -62,7 +62,9 @@ def main():
         folder = args.out / f"{name}-scaled"
         folder.mkdir(parents=True, exist_ok=True)
         count = scaled(run / "cells.spice", folder / "cells.spice", factor)
-        env = dict(os.environ, SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        # ngspice's start-up file (the kit's OSDI models, one thread) is the one that signoff wrote for the run
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(nominal / "spice"), PDK="ihp-sg13g2",
+                   SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                    SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corners[name]["vdd"]), SIGNOFF_TEMP=str(corners[name]["temp"]))
         done = subprocess.run([sys.executable, str(ROOT / "benches/codes.py")], cwd=ROOT, env=env,
                               capture_output=True, text=True)
@@ -79,7 +81,7 @@ def main():
         print(f"| {figure} | " + " | ".join(f"{base[figure]:.4g} | {spread[figure]:.4g}"
                                           for _, _, _, base, spread in table) + " |")
     for name, factor, count, _, _ in table:
-        print(f"{name}: {count} wiring capacitors of the extracted array and replica scaled by {factor:g}")
+        print(f"{name}: {count} wiring capacitors of the extracted cells scaled by {factor:g}")
 
 
 if __name__ == "__main__":

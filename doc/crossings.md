@@ -31,73 +31,36 @@ This runs `signoff sim` on benches/crossings.toml at the four crossings with `-j
 
 ## Results
 
-The run was `make crossings` on 2026-12-26 (03:08 to 03:27 UTC), on the circuits and benches of commit 395d321: the extracted array and replica column, the rest schematic. The run of 2026-12-25 on the schematic with estimated wire loads (commit 13c05ee) held the same rows. Commit 6e2805e then moved the replica word line to the rows' gate depth and shrank the replica's base load, so the codes bench alone was run again at the four crossings on its circuits (`signoff sim benches/crossings.toml codes`, 2026-12-26, 12:00 to 12:26 UTC, beside a CI run). The dr1_release_code0 and dr4 rows and the swing table come from that run, and every other figure, the CPU times too, from the first. Of the other benches only retention holds the replica path, and it was not run again, though the change adds two unit inverters to it.
+The run was `make crossings` on 2026-12-27 (02:47 to 03:15 UTC, with -j 2 beside four other ngspice runs), on the circuits and benches of commit 9258788: every drawn cell (array, replica column, column slice, sense amplifier and word-line row) as extracted, the rest schematic. Every row held at every crossing but the stretch row of retention, which misses at the two fast crossings as it does at fast. The table is signoff's own table of that run (build/crossings/spec/table.md), where each row's worst, least and greatest figures are taken over the four crossings.
 
-Commit 6ae8870 then put the drivers that rest low in standby behind a REFEN header and lengthened the flops' and predecoders' p devices, and every deck that starts from a 0 V supply now starts uic. Both benches that hold those circuits, codes and retention, were run again at the four crossings (`signoff sim benches/crossings.toml retention codes` with `-j 7`, 2026-12-26, 20:59 to 21:07 UTC). The dr1_release_code0, dr4 and retention rows, the swing table and the CPU times of those two benches come from that run. The write_margin, sense_trip and vref_settle figures are the first run's, since those benches hold none of the changed circuits.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| highest bit-line level that still flips the cell from either side, mean minus three sigma, slow 1.08 V -40 C, schematic | at least 60 | 167.63 | mV | ss_bcs, 3sigma of 40 samples | 167.63 | 432 | met on the schematic |
+| supply current with the clock stopped and the reference off, fast 1.32 V 105 C, extracted | at most 5 | 1.9917 | uA | ff_wcs | 0.00021078 | 1.9917 | met on the schematic |
+| stretch goal for retention | at most 1.5 | 1.9917 | uA | ff_wcs | 0.00021078 | 1.9917 | missed on the schematic (stretch) |
+| cells of the extracted array holding the .ic checkerboard 80 ns after the ramp | at least 256 | 256 | cells | ss_cold_hv | 256 | 256 | met on the schematic |
+| last amplifier output at VDD/2 to PREB falling, at code 0 | at least 50 | 363.66 | ps | ss_cold_hv | 363.66 | 554.69 | met on the schematic |
+| amplifier trip point on a floating bit line with the real reference, counted from the released line | at least -10, at most 10 | -7.3389 | mV | ss_bcs | -7.3389 | -2.3067 | met on the schematic |
+| a read 1 passes with a +3 sigma threshold shift on the bit-line input | at least 1 | 1 |  | ss_cold_hv | 1 | 1 | met on the schematic |
+| VREF within 1 mV after a supply ramp | at most 100 | 17.155 | ns | ff_wcs | 4.719 | 17.155 | met on the schematic |
+| VREF within 1 mV after REFEN rises | at most 100 | 56.035 | ns | ff_wcs | 35.686 | 56.035 | met on the schematic |
+| read-0 swing at SAE at code 0 | at least 170 | 216.86 | mV | ff_hot_lv | 216.86 | 270.12 | met on the schematic |
+| largest swing step between adjacent trim codes | at most 50 | 14.265 | mV | ff_wcs | 9.4727 | 14.265 | met on the schematic |
+| every trim code adds swing | at least 0 | 6.5377 | mV | ff_hot_lv | 6.5377 | 9.3981 | met on the schematic |
+| standby current of the 256 cells | at most 2 | 0.47731 | uA | ff_wcs | 0.00028317 | 0.47731 | met on the schematic |
+| standby current of the replica column | at most 0.2 | 0.029828 | uA | ff_wcs | 1.771e-05 | 0.029828 | met on the schematic |
+| standby current of flops, decoder, drivers, amplifiers and timing | at most 1.5 | 1.4752 | uA | ff_wcs | 0.00024845 | 1.4752 | met on the schematic |
+| standby current of the reference with REFEN low | at most 0.05 | 0.0092959 | uA | ff_wcs | -0.00059268 | 0.0092959 | met on the schematic |
+| change of the periphery's standby current between the two halves of the window in which it is read, as the header's rail settles | at most 10 | 7.7318 | nA | ff_wcs | 3.0044 | 7.7318 | met on the schematic |
+| highest level of any output on the header's rail (word lines, RWL, PREB, SAE, the access and enable lines) in standby | at most 10 | 0.043814 | mV | ss_bcs | 0.033704 | 0.043814 | met on the schematic |
+| bits of word 0 read correctly 100 ns after REFEN rises from standby, each flipping its output latch | at least 16 | 16 | bits | ss_cold_hv | 16 | 16 | met on the schematic |
 
-| Row | Limit | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs | Status |
-|---|---|---|---|---|---|---|
-| write_margin: mean - 3 sigma of 40 samples, mV | at least 60 | 294.5 | 307.9 | 167.6 | 387.0 | met |
-| dr2_trip, mV | -10 to 10 | -2.21 | -2.37 | -2.35 | 2.71 | met |
-| dr2_read1 | at least 1 | 1 | 1 | 1 | 1 | met |
-| dr3_settle_ramp, ns | at most 100 | 14.7 | 3.9 | 3.5 | 15.4 | met |
-| dr3_settle_refen, ns | at most 100 | 52.9 | 34.7 | 34.2 | 54.1 | met |
-| dr4_code0, mV | at least 170 | 253.9 | 205.9 | 223.1 | 252.3 | met |
-| dr4_step, mV | at most 50 | 17.6 | 12.2 | 14.5 | 16.8 | met |
-| dr4_monotonic, smallest step, mV | at least 0 | 14.9 | 9.7 | 10.5 | 12.3 | met |
-| dr1_release_code0, ps | at least 50 | 327 | 524 | 467 | 386 | met |
-| retention: standby current, uA | at most 5 | 0.002 | 1.666 | 0.0005 | 1.915 | met |
-| retention_stretch, uA | at most 1.5 (stretch) | 0.002 | 1.666 | 0.0005 | 1.915 | missed at ff_hot_lv and ff_wcs |
-| retention_array, uA | at most 2 | 0.001 | 0.415 | 0.0003 | 0.477 | met |
-| retention_replica, uA | at most 0.2 | 0.0001 | 0.026 | 0.00002 | 0.030 | met |
-| retention_periphery, uA | at most 1.5 | 0.002 | 1.217 | 0.0008 | 1.398 | met |
-| retention_reference, uA | at most 0.05 | -0.001 | 0.008 | -0.001 | 0.010 | met |
-| retention_settled, nA | at most 10 | 2.1 | 1.7 | 1.4 | 1.7 | met |
-| retention_gated_low, mV | at most 10 | 0.013 | 0.017 | 0.018 | 0.014 | met |
-| retention_wake_read, bits | at least 16 | 16 | 16 | 16 | 16 | met |
-| retention_held_start, cells | at least 256 | 256 | 256 | 256 | 256 | met |
-
-The write margin's mean and sigma over the 40 samples were 339.5 and 15.0 mV at ss_cold_hv, 335.7 and 9.2 mV at ff_hot_lv, 215.2 and 15.8 mV at ss_bcs, and 409.5 and 7.5 mV at ff_wcs. The bitcell is simulated alone and from its schematic, so these equal the earlier run's. The trip bench's extracted bit line measured 34.7, 34.5, 35.1 and 34.0 fF.
-
-The codes bench also prints the swing at every code and the read errors over its eight reads. No row judges these.
-
-| Figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
-|---|---|---|---|---|
-| swing at code 0, mV | 253.9 | 205.9 | 223.1 | 252.3 |
-| swing at code 1, mV | 271.3 | 216.8 | 235.1 | 267.4 |
-| swing at code 2, mV | 288.2 | 228.5 | 248.3 | 284.2 |
-| swing at code 3, mV | 304.8 | 240.8 | 262.2 | 300.1 |
-| swing at code 4, mV | 319.7 | 250.5 | 272.7 | 312.4 |
-| swing at code 5, mV | 336.4 | 262.3 | 287.2 | 329.2 |
-| swing at code 6, mV | 354.0 | 273.9 | 300.8 | 345.1 |
-| swing at code 7, mV | 370.8 | 285.9 | 313.9 | 361.6 |
-| read errors, codes 0 to 7 | 0 | 0 | 0 | 0 |
+The earlier runs of 2026-12-25 and 2026-12-26 (commits 13c05ee, 6e2805e and 6ae8870), on the schematic periphery, held the same rows.
 
 ## Misses
 
-Only the stretch row misses, at the two fast crossings: retention_stretch is 1.915 uA at ff_wcs and 1.666 uA at ff_hot_lv, against the 1.5 uA stretch goal. The total meets the 5 uA limit at every crossing.
-
-Before the header, retention_periphery also missed at both fast crossings (1.945 uA at ff_wcs and 1.657 uA at ff_hot_lv), as at the fast corner. It now reads 1.398 and 1.217 uA. The reference reads a fraction of a nA below zero at the two cold crossings, where its current is below the bench's resolution.
-
-No block stopped working. Every run converged, and the codes bench read every code without error at every crossing.
+Only the stretch row misses, at the two fast crossings, where the total standby is 1.99 uA at ff_wcs against the 1.5 uA stretch goal. The total meets the 5 uA limit at every crossing, and the periphery reads 1.475 uA at ff_wcs against its 1.5 uA line. No block stopped working: every run converged, and the codes bench read every code without error at every crossing.
 
 ## Margins to watch
 
-Code 0 gives 205.9 mV at ff_hot_lv, the lowest of the crossings and 36 mV above the 170 mV floor. Before the replica word line moved to the rows' gate depth it gave 179.3 mV there, close to fs in the sign-off. We read the low figure as the cell current gaining less than the gates' speed from fast transistors at low supply and high temperature, so the replica fires relatively sooner, and the two gates now in front of RWL give back more swing at exactly those corners.
-
-On the extracted lines the trim steps are 9 to 18 mV, far below the 50 mV limit, and the whole range from code 0 to code 7 stays between 206 and 371 mV, inside swing_low and swing_high at every code and crossing. The checkerboard bench, which runs the procedure, was not run at the crossings.
-
-## CPU time
-
-Every ngspice run is single-threaded. The figures are ngspice's own elapsed times where the log holds them. The vref_settle deck prints no rusage, so its figures are wall times taken from each run's deck and log files, with six runs at a time on the machine. The codes and retention lines are from the second run, with up to eight runs at a time, and the others from the first.
-
-| Bench | Runs | CPU, s | Longest run, s |
-|---|---|---|---|
-| codes | 4 | 1,223 | 345 (ss_cold_hv) |
-| retention | 4 | 868 | 231 (ss_cold_hv) |
-| write_margin | 160 | 184 | 1.8 |
-| sense_trip | 32 | 380 | 17 |
-| vref_settle | 4 | about 187 (wall) | 50 |
-| all benches | 204 | about 2,842 (47 core-minutes) | |
-
-The first run took 19 minutes of wall time with `-j 2`, beside four other ngspice runs, and the second 8 minutes with `-j 7` on an otherwise idle machine.
+Code 0 gives 216.9 mV at ff_hot_lv, the lowest of the crossings and 47 mV above the 170 mV floor, and code 7 at most 370 mV, inside swing_low and swing_high at every code. The trim steps are 6.5 to 14.3 mV. The periphery's standby at ff_wcs is 25 nA under its line, since the word-line rows' wider drivers leak more behind their header. The amplifier's trip point reaches -7.3 mV at ss_bcs, within the 10 mV window. The checkerboard bench, which runs the procedure, was not run at the crossings.

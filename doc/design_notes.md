@@ -199,3 +199,16 @@ The row stays in signoff/pending with the figure of the final CI run. The larges
 The column slice's first draw broke six of Magic's rules: minimum area on the via-stack pads, a Metal1 overlap of Via1 short of the rule, and diffusion 0.07 um past the data gates where Act.c asks 0.23 um. The pads were lengthened, the strip's step moved to 0.23 um past the gate and the overlap widened, which left one Metal2 spacing (M2.b), cleared by trimming the PREB drop.
 
 The sense amplifier's 4.55 um square MIM needs a 5.75 um Metal5 plate, which comes 0.15 um from the next amplifier's plate against M5's 0.21 um. It is drawn 4.40 x 4.705 um, the same area and nearly the same perimeter, and the schematic keeps the square's figures, which LVS accepts. Dummy gates drawn over the input pair's diffusion and tied to the pair's drains became two extra devices in LVS, so they stand just off both ends of the diffusion as poly alone. The amplifier's trip bench first drove BL from an ideal source and read +18 mV, because only the sample node took the step when PREB rose; BL now floats on 31.8 fF behind a device of the column's precharge size, as in the macro, and the trip point is within 2.5 mV at every corner.
+
+## Extracted wiring at one value at every corner
+
+Magic writes the extracted wiring as plain capacitors, so the slow and fast corners, which take the kit's wcs and bcs capacitors, keep the wiring at its typical value. The kit's own device for extracted wiring, cparasitic, scales by cap_cpara: 1.1 at wcs and 0.9 at bcs. `make wiring-spread` (benches/wiring_spread.py) runs the codes bench at slow and fast as signed off, then again on the same netlist with its 6,699 wiring capacitors scaled by those factors (2026-12-27, the circuits of 9258788):
+
+| Figure | slow | slow, wiring x1.1 | fast | fast, wiring x0.9 |
+|---|---|---|---|---|
+| swing at code 0, mV | 236.2 | 225.4 | 256.6 | 269.0 |
+| swing at code 7, mV | 309.0 | 294.1 | 331.4 | 349.3 |
+| largest step, mV | 11.05 | 10.52 | 11.89 | 13.10 |
+| release margin at code 0, ps | 525.9 | 496.9 | 410.0 | 408.1 |
+
+The spread is worth about 11 mV of swing at code 0 at slow and 12 mV at fast, and 29 ps of release margin at slow. The replica bit line scales with the array's lines, so most of it cancels. Every row holds either way: code 0 stays 55 mV above its 170 mV floor at slow. Since signoff should scale the wiring with the corner's capacitors, the finding stands in signoff/pending as a tool item.

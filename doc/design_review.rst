@@ -128,7 +128,7 @@ Second reading of the plan
    * - C2
      - With a standby header, gated outputs that drive powered gates float at mid-level, and a retention figure taken 200 ns after the ramp misses it.
      - major
-     - A 60u/0.25u PMOS header, off while REFEN is low, feeds only drivers whose outputs rest low in standby (the 32 word-line drivers, RWL, PREB, SAE and the access and enable lines). Each takes its input from a gate on VDD that rests high, so its own NMOS holds the output low while the rail sags. Drivers whose outputs rest high, and the predecoders, whose selected line rests high, stay on VDD. The retention bench ends with a write, reads current from 3.35 us after REFEN falls, once the rail has settled, and then wakes the macro and reads a word.
+     - PMOS headers of 0.25 um length, off while REFEN is low, feed only drivers whose outputs rest low in standby: 40 um for the 32 word-line drivers and 60 um for RWL, PREB, SAE and the access and enable lines, each on its block's own supply. Each takes its input from a gate on VDD that rests high, so its own NMOS holds the output low while the rail sags. Drivers whose outputs rest high, and the predecoders, whose selected line rests high, stay on VDD. The retention bench ends with a write, reads current from 3.35 us after REFEN falls, once the rail has settled, and then wakes the macro and reads a word.
      - ``retention_periphery`` (at most 1.5 uA at fast), ``retention_settled`` (the periphery current moves by at most 10 nA across its window), ``retention_gated_low`` (every gated output below 10 mV in standby) and ``retention_wake_read`` (word 0 read 100 ns after REFEN rises, every bit flipping), all from the retention bench at fast. Every bench that reads or writes runs through the header.
    * - C3
      - The model accepts a read 10 ns after REFEN rises, while VREF is still near VDD, and a write in standby that the macro would lose.

@@ -156,7 +156,7 @@ A read raises the selected WL and, from the same internal start and at the same 
 
 A write runs two phases from the same edge, timed by a delay line of starved-inverter stages that reset at once when the access ends. In phase 1 WL is high and the columns writing 0 pull their bit lines low. The bit lines are then precharged again, and in phase 2 WL2 is high and the columns writing 1 pull low, so those cells take Q = 1. Every state that holds a word line also ends at its own tap of the delay line, so no state waits on the replica.
 
-In standby (REFEN low) a 60u/0.25u PMOS header takes the supply off the drivers whose outputs rest low: the 32 word-line drivers, RWL, PREB, SAE and the access and enable lines. Each of them takes its input from a gate on VDD that rests high, so its own NMOS holds its output at ground while the gated rail (VDDH) sags to about 1.21 V at fast, where the header's leakage matches theirs. The clock buffer, the flops, the predecoders and the amplifiers stay on VDD. The flops' and predecoders' p devices that rest off are 0.15 um long, which halves their leakage at fast. The rail is back within 1 % of VDD 0.53 ns after REFEN rises at fast (a copy of the retention deck with that measure added, run once outside CI on 2026-12-26), well inside the 100 ns that VREF needs.
+In standby (REFEN low) PMOS headers of 0.25 um length take the supply off the drivers whose outputs rest low: 40 um for the 32 word-line drivers, on the decoder's supply, and 60 um for RWL, PREB, SAE and the access and enable lines, on the timing block's. Each of them takes its input from a gate on VDD that rests high, so its own NMOS holds its output at ground while the gated rail (VDDH) sags to about 1.21 V at fast, where the header's leakage matches theirs. The clock buffer, the flops, the predecoders and the amplifiers stay on VDD. The flops' and predecoders' p devices that rest off are 0.15 um long, which halves their leakage at fast. The rail is back within 1 % of VDD 0.53 ns after REFEN rises at fast (a copy of the retention deck with that measure added, run once outside CI on 2026-12-26), well inside the 100 ns that VREF needs.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The reference is a resistor divider of 30 kOhm (40 uA at 1.2 V) with a footer switch, bypassed by MIM capacitors in the resistors' inverse ratio so that it follows a supply ramp at once.
 

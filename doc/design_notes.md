@@ -212,3 +212,7 @@ Magic writes the extracted wiring as plain capacitors, so the slow and fast corn
 | release margin at code 0, ps | 525.9 | 496.9 | 410.0 | 408.1 |
 
 The spread is worth about 11 mV of swing at code 0 at slow and 12 mV at fast, and 29 ps of release margin at slow. The replica bit line scales with the array's lines, so most of it cancels. Every row holds either way: code 0 stays 55 mV above its 170 mV floor at slow. Since signoff should scale the wiring with the corner's capacitors, the finding stands in signoff/pending as a tool item.
+
+## One header could not be read by block
+
+The energy by block needs the decoder and the timing block on supplies of their own, and one header fed the drivers of both. A 0 V source inside the macro for each rail would have put a meter into the product's netlist, and ngspice's .probe reaches only instances at the top level. The header became a 20u/0.25u unit with its own REFEN inverter, repeated three times on the timing block's supply (60 um, as before) and twice on the decoder's. The periphery then drew 1.431 uA at fast where it drew 1.398, and the wider word-line drivers of the drawn rows later took it to 1.479 uA against the 1.5 uA line (retention at fast, `signoff sim`, 2026-12-27). Access at slow did not move (2.833 ns at code 0 in the model bench's short read).

@@ -9,6 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sram  # noqa: E402
 from sram import Op  # noqa: E402
 
+# With the drawn periphery, the state with ACT and WE set stopped at slow with "timestep too small" on the CE flop's
+# master node during the supply ramp. A 1 TOhm shunt from every node to ground (1 pA a volt, against nA of leakage)
+# lets it converge, and the bench reads states, not currents.
+SHUNT = [".option rshunt=1e12"]
+
 LINES = [f"wl{row}" for row in range(sram.WORDS)] + [f"wl2_{row}" for row in range(sram.WORDS)]
 LATCH = sram.PREFIX + "xtim."
 FLOP = sram.PREFIX + "xfwe."
@@ -37,7 +42,7 @@ def main():
         for write in (0, 1):
             name = f"act{active}_we{write}"
             table = sram.run(sram.deck(f"power-up with ACT {active} and WE {write}", ops, vdd, temp, 0,
-                                       extra_saves=saves, extra=initial(active, write)), folder / name, "powerup")
+                                       extra_saves=saves, extra=initial(active, write) + SHUNT), folder / name, "powerup")
             # The state took hold if ACT followed the rising supply. An access woken in high can run and end while
             # the supply is still low, so ACT against the supply of the moment is the evidence, not PREB.
             times, act, supply = table["time"], sram.column(table, f"v({LATCH}act)"), sram.column(table, "v(vdd)")

@@ -216,3 +216,7 @@ The spread is worth about 11 mV of swing at code 0 at slow and 12 mV at fast, an
 ## One header could not be read by block
 
 The energy by block needs the decoder and the timing block on supplies of their own, and one header fed the drivers of both. A 0 V source inside the macro for each rail would have put a meter into the product's netlist, and ngspice's .probe reaches only instances at the top level. The header became a 20u/0.25u unit with its own REFEN inverter, repeated three times on the timing block's supply (60 um, as before) and twice on the decoder's. The periphery then drew 1.431 uA at fast where it drew 1.398, and the wider word-line drivers of the drawn rows later took it to 1.479 uA against the 1.5 uA line (retention at fast, `signoff sim`, 2026-12-27). Access at slow did not move (2.833 ns at code 0 in the model bench's short read).
+
+## Power-up bench stopped at slow on the drawn periphery
+
+In the CI run of 01d856b (2026-12-27) the power-up bench's state with the access latch and the WE flop set stopped at slow with "timestep too small" on the CE flop's master node at 18.3 ns, during the supply ramp, and the three dr6 rows had no value at slow. The same deck, run by hand with a 1 TOhm shunt from every node to ground (`.option rshunt=1e12`), ran to its end. The shunt draws 1 pA a volt, far below the nA of leakage in any state, and the bench reads states, not currents, so benches/powerup.py adds it to its decks.

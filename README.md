@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-The tables below still come from the CI run of 8642a50, before the periphery was drawn. The last CI run, of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores), simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. The power-up bench now adds a 1 TOhm shunt to every node (design notes), which `signoff sim` of that bench at slow ran through; CI has not run on it yet. Every other row of that run was met or pending, and the drawn core signed off (SIGNOFF PASS, 280 s). Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below.
+The tables below still come from the CI run of 8642a50, before the periphery was drawn. The last CI run, of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores), simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. The power-up bench now adds a 1 TOhm shunt to every node (design notes), which `signoff sim` of that bench at slow ran through; CI has not run on it yet. Every other row of that run was met or pending, every planted fault was caught (4 of 4, the replica's load now at a hundred times its area), and the drawn core signed off (SIGNOFF PASS, 280 s). The run took 99.7 minutes of wall time, over the plan's 80: the five checkerboards and the march parts ran as nine ngspice processes on eight cores for about 45 minutes, and the core's own sign-off grew from 28 s to 280 s with the bank. Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below.
 
 All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF PASS for the macro and for the drawn core, with nothing in signoff/pending. The commits after 8642a50 change documents, the scripts that write their tables and the files generated from this run (these tables, the model's parameter table and the datasheet's curves), and the model bench's wrapper, which now counts a read complete by the next rising edge as the transistor side does; that left the model bench's figure at typical unchanged (`signoff sim`, 2026-12-26). The CI run of 6ae8870, whose circuits are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 

@@ -317,13 +317,19 @@ def count_errors(table, ops, vdd, real, start=IDLE, initial=None):
     return errors, checked
 
 
+def clock_edge(table, cycle, vdd, start=IDLE):
+    """CLK at 50 % rising, within a quarter period of the edge that starts the cycle."""
+    edge = crossing(table, "v(clk)", vdd / 2, edge_time(cycle, start) - PERIOD / 4, edge_time(cycle, start) + PERIOD / 4)
+    if edge is None:
+        raise BenchError(f"CLK has no rising edge near cycle {cycle}")
+    return edge
+
+
 def access_times(table, ops, vdd, start=IDLE, initial=None):
     """CLK at 50 % to the last Q bit settled within 10 % of its final level, for each read whose Q changes."""
     found = []
     for cycle, _, _ in expected_reads(ops, initial):
-        edge = crossing(table, "v(clk)", vdd / 2, edge_time(cycle, start) - PERIOD / 4, edge_time(cycle, start) + PERIOD / 4)
-        if edge is None:
-            raise BenchError(f"CLK has no rising edge near cycle {cycle}")
+        edge = clock_edge(table, cycle, vdd, start)
         end = edge_time(cycle + 1, start)
         latest = None
         for bit in range(BITS):
@@ -433,10 +439,7 @@ def stage_times(table, ops, vdd, start=IDLE, initial=None):
     rising, each at 50 %, in s: {stage: [times]}."""
     found = {"release": [], "word_line": [], "sae": []}
     for cycle, address, _ in expected_reads(ops, initial):
-        begin, end = edge_time(cycle, start) - PERIOD / 4, edge_time(cycle + 1, start)
-        edge = crossing(table, "v(clk)", vdd / 2, begin, edge_time(cycle, start) + PERIOD / 4)
-        if edge is None:
-            raise BenchError(f"CLK has no rising edge near cycle {cycle}")
+        edge, end = clock_edge(table, cycle, vdd, start), edge_time(cycle + 1, start)
         for stage, name in (("release", f"v({PREFIX}preb)"), ("word_line", f"v({PREFIX}wl{address})"),
                             ("sae", f"v({PREFIX}sae)")):
             when = crossing(table, name, vdd / 2, edge, end)

@@ -68,8 +68,8 @@ xrs4 rst rstb VDD VSS inv
 * replica column: precharge, word line, trim load and trip
 * The replica word line starts from T1 at the same gate depth as the real word lines, so that the
 * replica's discharge and the SAE path together place SAE after WL by a share of the cell's
-* own discharge. Its fixed load in rbltrim sets code 0; k and that load were tuned on the
-* codes bench at all five corners.
+* own discharge. Its fixed load in rbltrim sets code 0; k and that load were set on the model
+* bench's short read at slow, sf and fast, with the drawn periphery extracted.
 xrpc RBL PREB VSS VSS VSS VSS VDD VSS column
 
 * RWL comes from a word-line row of its own, so its gate and driver match the array's rows.

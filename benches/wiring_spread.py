@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_figures import RunError, printed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wispram.toml"
 LIMITS = ROOT / "signoff/wispram.limits.toml"
@@ -19,7 +22,6 @@ LIMITS = ROOT / "signoff/wispram.limits.toml"
 FACTORS = {"slow": 1.1, "fast": 0.9}
 WIRE = re.compile(r"^(Cw\S*\s+\S+\s+\S+\s+)(\S+)(.*)$")
 FIGURES = ("swing0_mv", "swing1_mv", "swing7_mv", "step_max_mv", "step_min_mv", "release0_ps", "errors")
-PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 def scaled(source, target, factor):
@@ -37,12 +39,13 @@ def scaled(source, target, factor):
     return count
 
 
-def figures(text, where):
-    found = {match[1]: float(match[2]) for match in map(PRINTED.match, text.splitlines()) if match}
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        sys.exit(f"wiring_spread: {where} printed no {', '.join(missing)}")
-    return found
+def figures(log):
+    """The figures that the codes bench printed into a log, through the project's one reader of bench logs."""
+    try:
+        found = printed(log)
+        return {name: found[name] for name in FIGURES}
+    except RunError as error:
+        sys.exit(f"wiring_spread: {error}")
 
 
 def main():
@@ -57,7 +60,7 @@ def main():
         subprocess.run(["signoff", "sim", CONFIG, "codes", "--corner", name, "--out", str(nominal), "-j", "1"],
                        cwd=ROOT, check=True)
         run = nominal / "spec" / "codes" / name
-        base = figures((run / "command.log").read_text(), run / "command.log")
+        base = figures(run / "command.log")
 
         folder = args.out / f"{name}-scaled"
         folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +74,7 @@ def main():
         (folder / "command.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             sys.exit(f"wiring_spread: the codes bench failed at {name} with the wiring scaled: {done.stderr.strip()}")
-        spread = figures(done.stdout, folder / "command.log")
+        spread = figures(folder / "command.log")
         table.append((name, factor, count, base, spread))
 
     print("| Figure | " + " | ".join(f"{name} as signed off | {name}, wiring x{factor:g}"

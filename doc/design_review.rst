@@ -139,7 +139,7 @@ Second reading of the plan
 Review of the drawn core
 ------------------------
 
-A review of the drawn array and replica column asked for five repairs before the periphery was drawn.
+A review of the drawn array and replica column asked for five repairs before the periphery was drawn; R6 came from reading the documents after it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,8 @@ A review of the drawn array and replica column asked for five repairs before the
      - minor
      - doc/schematic_png.py draws every schematic at a fixed 0.8 pixel a unit, so the amplifier's comes out 2,816 pixels wide, and doc/layout_png.py adds doc/bitcell_layout.png, one bitcell at about 200 pixels a micrometre with its port labels.
      - ``make schematic-png`` and ``make layout-png``, whose PNGs are committed.
+   * - R6
+     - The datasheet and the README's opening described the macro as before its periphery was drawn.
+     - minor
+     - Both name the drawn blocks; the datasheet's summary, area, process and comparison take the run of 01d856b.
+     - Read in both documents.

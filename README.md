@@ -2,7 +2,7 @@
 
 wispram is a 16-word by 16-bit single-port SRAM hard macro in IHP SG13G2, built on the 1.2 V sg13_lv devices. It holds the sequencer program and the fault log of a power-management chip, where it replaces a register file of flip-flops. The array uses the dual word-line, single bit-line 6T cell: WL connects Q to the bit line and WL2 connects QB to the same bit line. A read opens WL alone and senses the bit line single-ended against a resistor reference. A write pulls bit lines low only, in two phases, and the sense instant is self-timed by a replica bit line with a 3-bit trim.
 
-Every block is transistors on the kit's devices. The array and the replica column are drawn, and every bench simulates their extraction. The periphery is not drawn yet, so its wiring is the schematic's estimate. The datasheet (doc/datasheet.md) gives the macro's ports, timing, power and area for a chip team, with its curves.
+Every block is transistors on the kit's devices. The array, the replica column, the column slices, the sense amplifiers and the word-line rows are drawn, and every bench simulates their extraction. The flops, the predecoders, the timing block and the reference are not drawn yet, so they stay schematic with estimated wire loads. The datasheet (doc/datasheet.md) gives the macro's ports, timing, power and area for a chip team, with its curves.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array and the replica colum
 
 ## Results
 
-The tables below still come from the CI run of 8642a50, before the periphery was drawn. The last CI run, of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores), simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. The power-up bench now adds a 1 TOhm shunt to every node (design notes), which `signoff sim` of that bench at slow ran through; CI has not run on it yet. Every other row of that run was met or pending, every planted fault was caught (4 of 4, the replica's load now at a hundred times its area), and the drawn core signed off (SIGNOFF PASS, 280 s). The run took 99.7 minutes of wall time, over the plan's 80: the five checkerboards and the march parts ran as nine ngspice processes on eight cores for about 45 minutes, and the core's own sign-off grew from 28 s to 280 s with the bank. Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below.
+The tables below still come from the CI run of 8642a50, before the periphery was drawn. The CI run of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores) simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. Every other row of the run of 01d856b was met or pending, every planted fault was caught (4 of 4, the replica's load now at a hundred times its area), and the drawn core signed off (SIGNOFF PASS, 280 s). The run took 99.7 minutes of wall time, over the plan's 80: the five checkerboards and the march parts ran as nine ngspice processes on eight cores for about 45 minutes, and the core's own sign-off grew from 28 s to 280 s with the bank. Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below. The power-up bench now adds a 1 TOhm shunt to every node (design notes); `signoff sim` of that bench at slow ran through with it, and the CI run that landed it with aea95fd passed in 99.2 minutes, whose figures were not kept.
 
 All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF PASS for the macro and for the drawn core, with nothing in signoff/pending. The commits after 8642a50 change documents, the scripts that write their tables and the files generated from this run (these tables, the model's parameter table and the datasheet's curves), and the model bench's wrapper, which now counts a read complete by the next rising edge as the transistor side does; that left the model bench's figure at typical unchanged (`signoff sim`, 2026-12-26). The CI run of 6ae8870, whose circuits are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
@@ -58,7 +58,7 @@ Generated by doc/results_tables.py from the CI run of 8642a50 on 2026-12-26. Fig
 
 <!-- end results -->
 
-The energy at fast (4.16 pJ) is above the 4 pJ that the specification sets at typical: the extracted bit lines carry about three times the load of the schematic's estimated lines. The smallest swing of a mismatch sample was 185.1 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (476, 483, 527, 496 and 397 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (333, 476, 242, 401 and 417 ps). While the word line stays open after SAE, a read-0 line falls a further 350 to 540 mV below its level at SAE, but on the extracted lines it ends near 0.40 to 0.53 V, where the schematic's lighter lines fell to 26 to 72 mV.
+In this run the energy at fast (4.16 pJ) is above the 4 pJ that the specification sets at typical, where the supply is highest; the energy by block below is that of the circuits as they stand. The smallest swing of a mismatch sample was 185.1 mV. The checkerboard also prints two figures that no row judges: the lowest level that a read-0 bit line reaches in a read (476, 483, 527, 496 and 397 mV at typ, slow, fast, sf and fs) and the time from SAE to the read word line's fall (333, 476, 242, 401 and 417 ps). While the word line stays open after SAE, a read-0 line falls a further 350 to 540 mV below its level at SAE, but on the extracted lines it ends near 0.40 to 0.53 V, where the schematic's lighter lines fell to 26 to 72 mV.
 
 ### Energy by block
 
@@ -187,7 +187,7 @@ rtl/wispram_model.sv is the macro for chip simulation, with its ports (VDD and V
 
 A read gives X when the code's read-0 swing, SWING0_MV + TRIM * SWING_STEP_MV, is below MARGIN_MV, while REFEN is low, within T_WAKE (100 ns) of REFEN rising, or after a setup or hold violation, and each such access is reported. A write in those windows, or with a violation, leaves its word X (every word, if A violated). Every transistor parameter defaults to an unset mark, and the model stops at time 0 naming any that a simulation left unset. rtl/wispram_model_corners.svh holds them at each sign-off corner as a macro to pass in, `` wispram_model #(`WISPRAM_SLOW) u_ram (...) ``. It is generated by `make model-table` (rtl/model_corners.py) from a recorded sign-off run, which its header names.
 
-The model bench (benches/model.py) takes every parameter from block simulations at the corner and then compares the model with the transistors. Each block bench is its own ngspice run on the extracted array and replica column:
+The model bench (benches/model.py) takes every parameter from block simulations at the corner and then compares the model with the transistors. Each block bench is its own ngspice run on the drawn blocks as extracted:
 
 | Block bench | What it holds | Parameters |
 |---|---|---|
@@ -197,7 +197,7 @@ The model bench (benches/model.py) takes every parameter from block simulations 
 
 Its short read on the reduced array reads word 0 at codes 0, 3 and 7, each read flipping all 16 bits, and the model runs in Icarus with the block benches' figures as parameter overrides. model.error_pct is the largest difference of the two accesses over the three codes, as a share of the transistors'. The bench drives every input half a period from the clock edge and compares access alone, so it gives the model a setup and hold window of zero width. In the CI run of 8642a50 the model's access lay within 1.5 % of the transistors' at every corner and code (1.753 against 1.773 ns at typical and code 0, 2.795 against 2.836 ns at slow), the model always slightly the faster. The bench runs the short read, its longest run, beside the block benches, which follow one another, so that a corner takes about 3.5 minutes of wall time in place of 6.
 
-The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE with a length of 30 um in place of 3 um, ten times its area, a slip in the exponent. At slow and sf the replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read of the transistors returns its word, while the model, which has no timeout, still gives a long but valid access (3.54 ns at slow and code 0). A read that one side completes within its cycle (every Q bit at the stored word's level by the next rising edge, where the self-test samples it) and the other does not scores 100 %, so model_agreement fails at slow and sf. A code that neither side completes fails the bench, since there is nothing to compare. At typical, fs and fast the replica still trips in time, the block benches put bl0 680 to 740 mV down at code 0, and the model agrees within 1.8 % (the fault's runs in the CI run of 8642a50).
+The model's first planted fault (tests/faults/replica_load.patch) draws the replica's fixed load CBASE at 22 x 22 um in place of 2.2 x 2.2 um, a hundred times its area, a slip in the exponent of both sides. The replica's delay, which the model reads as T_REPLICA, then runs past the read timeout: the timeout closes the word line and clears the access latch, which SAE's gate needs, before the replica trips, so no read of the transistors returns its word, while the model, which has no timeout, still gives a long but valid access. A read that one side completes within its cycle (every Q bit at the stored word's level by the next rising edge, where the self-test samples it) and the other does not scores 100 %, so model_agreement fails (100 % at slow, the design notes; caught in the CI run of 01d856b). A code that neither side completes fails the bench, since there is nothing to compare. The replica bench gives SAE a whole cycle after T1, so that the slow replica still trips inside its slot and the bench has a figure to judge.
 
 The second, tests/faults/reference_footer.patch, places the reference's footer switch as a PMOS in place of an NMOS. With REFEN low the divider then conducts in standby, and the macro draws 34.8 uA at fast against the 5 uA of the row retention (the fault's run in the CI run of 8642a50), which catches it in about two minutes of CPU. With REFEN high the switch is off, so VREF rises toward VDD, and the reference margin that the model reads as MARGIN_MV falls from 124 mV to 27 mV at typical (the model bench with the fault, 2026-12-26, outside CI).
 
@@ -269,7 +269,7 @@ Generated by doc/budget_table.py from the CI run of 01d856b on 2026-12-27, which
 Wall time of each sign-off in the same run: signoff/core.toml 4.7 minutes, signoff/wispram.toml 93.8 minutes.
 <!-- end budget -->
 
-The last CI run, of 01d856b on 2026-12-27, took 99.7 minutes of wall time (`real` of .ci/run): 4.7 for the drawn core and 93.8 for the macro, 78 of rows and 15 of planted faults. That is over the plan's 80 minutes on 8 cores, though inside CI's 120, and two runs passed the 30-minute cap on one ngspice process: the checkerboard at slow (33.1 minutes) and a march part (30.7). The drawn periphery made every deck larger, and the 631 core-minutes are a third more than the 479 of the run of 8642a50. CI gives signoff `-j 6` beside four march parts at once, so nine ngspice processes shared the eight cores for the first 45 minutes. The drawn core's sign-off grew from 28 s to 280 s with the bank. Bringing CI back under 80 minutes and the longest runs under 30 is open.
+The CI run of 01d856b on 2026-12-27 took 99.7 minutes of wall time (`real` of .ci/run): 4.7 for the drawn core and 93.8 for the macro, 78 of rows and 15 of planted faults. That is over the plan's 80 minutes on 8 cores, though inside CI's 120, and two runs passed the 30-minute cap on one ngspice process: the checkerboard at slow (33.1 minutes) and a march part (30.7). The drawn periphery made every deck larger, and the 631 core-minutes are a third more than the 479 of the run of 8642a50. CI gives signoff `-j 6` beside four march parts at once, so nine ngspice processes shared the eight cores for the first 45 minutes. The drawn core's sign-off grew from 28 s to 280 s with the bank. Bringing CI back under 80 minutes and the longest runs under 30 is open.
 
 A 2-core machine cannot fit CI's 120 minutes: about 630 core-minutes on two cores is over five hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
 
@@ -279,7 +279,7 @@ A 2-core machine cannot fit CI's 120 minutes: about 630 core-minutes on two core
 |---|---|
 | xschem/ | leaf cells as xschem schematics, drawn with wires, netlisted by `make netlist` into build/netlist |
 | spice/ | hand-written SPICE levels (rowdec, timing, wispram) and the array netlists that spice/array.py types out |
-| layout/ | the Magic script of the drawn core: the bitcell, the tied replica cell, the array and the replica column |
+| layout/ | the Magic scripts of the drawn core: the rules and drawing procedures, the bitcell, the tied replica cell, the array and the replica column, the column slice, the sense amplifier, the word-line row and the bank |
 | rtl/ | the March C- self-test controller and its d_cosim wrapper, the timed model for chip simulation, and the flip-flop store that the macro replaces |
 | benches/ | ngspice decks and the Python command benches with their measurements (benches/sram.py), and the reader of a recorded run's figures (benches/run_figures.py) |
 | tests/ | tests of the measurements, their cases in tests/cases, the planted faults in tests/faults |

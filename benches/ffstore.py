@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -269,12 +268,11 @@ def simulate(text, folder, kit):
     (folder / "deck.sp").write_text(text)
     table = folder / "table.txt"
     table.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    code, log = sram.ngspice("deck.sp", folder, minutes=None)
     (folder / "deck.log").write_text(log)
     problems = sram.log_problems(log)
-    if done.returncode or problems or not table.exists():
-        raise sram.BenchError(f"ngspice failed in {folder}/deck.log: " + (problems[0] if problems else f"exit {done.returncode}"))
+    if code or problems or not table.exists():
+        raise sram.BenchError(f"ngspice failed in {folder}/deck.log: " + (problems[0] if problems else f"exit {code}"))
     return sram.read_table(table), sram.cpu_seconds(log)
 
 

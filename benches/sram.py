@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -184,7 +186,7 @@ def deck(title, ops, vdd, temp, trim, array="bench", start=IDLE, extra_saves=(),
 
 
 def control(names, table="table.txt", after=()):
-    """The deck's control block: the run with ngspice's CPU accounting, then the saved vectors as one table."""
+    """The deck's control block: the run with ngspice's accounting, then the saved vectors as one table."""
     return [".control", "set wr_singlescale", "set wr_vecnames", "option acct", "run", "rusage all",
             f"wrdata {table} " + " ".join(names), *after, ".endc"]
 
@@ -196,21 +198,54 @@ def run(text, folder, name, minutes=120):
     (folder / f"{name}.sp").write_text(text)
     table = folder / "table.txt"
     table.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=minutes * 60)
-    log = done.stdout + done.stderr
+    code, log = ngspice(f"{name}.sp", folder, minutes)
     (folder / f"{name}.log").write_text(log)
     problems = log_problems(log)
-    if done.returncode or problems or not table.exists():
-        raise BenchError(f"ngspice failed in {folder}/{name}.log: " + (problems[0] if problems else f"exit {done.returncode}"))
+    if code or problems or not table.exists():
+        raise BenchError(f"ngspice failed in {folder}/{name}.log: " + (problems[0] if problems else f"exit {code}"))
     return read_table(table)
 
 
+# the last line of a log that ngspice() writes: the run's CPU time as the operating system accounted it
+CPU_LINE = "bench: ngspice CPU time, user and system (seconds) = "
+
+
+def ngspice(deck, folder, minutes=120):
+    """Run `ngspice -b deck` in a folder; return its exit code and its output with a last line giving its CPU time.
+    ngspice's own rusage line, "Total elapsed time", is the wall-clock time since it started, which also counts
+    the time a run waited for a shared core, so the CPU time is read from the operating system's accounting of
+    that one process. A run still going after the given minutes (None: no bound) is killed and fails."""
+    killed = threading.Event()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
+
+        def kill():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, kill) if minutes is not None else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read().decode(errors="replace") + err.read().decode(errors="replace")
+    if killed.is_set():
+        (Path(folder) / f"{Path(deck).stem}.log").write_text(log)
+        raise BenchError(f"ngspice ran past {minutes} minutes in {folder} and was killed")
+    return process.returncode, log + f"{CPU_LINE}{usage.ru_utime + usage.ru_stime:.3f}\n"
+
+
 def cpu_seconds(log):
-    """A run's user CPU time from its log: rusage calls it elapsed, but it is getrusage's user time."""
-    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.]+)", log)
+    """A run's CPU time from the last line that ngspice() added to its log."""
+    found = re.findall("^" + re.escape(CPU_LINE) + r"([0-9.]+)$", log, re.M)
     if not found:
-        raise BenchError("the log holds no rusage time")
+        raise BenchError("the log holds no CPU time of its run")
     return float(found[-1])
 
 

@@ -41,9 +41,14 @@ class Budget(unittest.TestCase):
 
     def test_deck_timed_by_its_files(self):
         name = ("codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin"
-                " (1 timed by their files)")
-        # 300 + 240 + 180 + 30 + 150 + 6 s of CPU and 90 s by the files, longest 300 s
+                " (3 by wall-clock time)")
+        # 300 + 240 + 180 + 30 s of CPU from the benches' lines, the plain decks retention and write_margin
+        # 150 + 6 s by ngspice's rusage line, and 90 s by the files, longest 300 s
         self.assertEqual(self.lines()[name][:3], ["7", "16.6", "5.0"])
+
+    def test_cpu_line_before_rusage(self):
+        # each bench's log gives ngspice's rusage line at one and a half times its CPU line; the CPU line counts
+        self.assertEqual(self.lines()["march (trim at two temperatures, then six parts)"][:3], ["2", "30.0", "20.0"])
 
     def test_total_and_longest(self):
         lines = self.lines()

@@ -161,11 +161,44 @@ class StoredLevels(unittest.TestCase):
 
 class Rusage(unittest.TestCase):
     def test_cpu_seconds(self):
-        self.assertEqual(sram.cpu_seconds((HERE / "cases" / "march_rusage.log").read_text()), 1093.412)
+        self.assertEqual(sram.cpu_seconds((HERE / "cases" / "march_cpu.log").read_text()), 981.25)
+
+    def test_elapsed_is_not_cpu(self):
+        # ngspice's own "Total elapsed time" is wall-clock time, so a log with only that line has no CPU time
+        with self.assertRaises(BenchError):
+            sram.cpu_seconds((HERE / "cases" / "march_rusage.log").read_text())
 
     def test_no_rusage_fails(self):
         with self.assertRaises(BenchError):
             sram.cpu_seconds((HERE / "cases" / "ngspice_clean.log").read_text())
+
+
+class Ngspice(unittest.TestCase):
+    """sram.ngspice on a small deck: the CPU line at the end of the log, and the kill past the bound."""
+
+    DECK = ("* a test case of sram.ngspice\nV1 in 0 sin(0 1 1meg)\nR1 in a 1k\nC1 a 0 1n\n"
+            ".control\ntran 1n {stop}\nrusage all\nquit\n.endc\n.end\n")
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        for path in self.folder.iterdir():
+            path.unlink()
+        self.folder.rmdir()
+
+    def test_cpu_line(self):
+        (self.folder / "deck.sp").write_text(self.DECK.format(stop="20u"))
+        code, log = sram.ngspice("deck.sp", self.folder, minutes=5)
+        self.assertEqual(code, 0)
+        self.assertTrue(log.splitlines()[-1].startswith(sram.CPU_LINE))
+        self.assertIn("Total elapsed time", log)
+        self.assertGreaterEqual(sram.cpu_seconds(log), 0.0)
+
+    def test_killed_past_bound(self):
+        (self.folder / "deck.sp").write_text(self.DECK.format(stop="1"))
+        with self.assertRaises(BenchError):
+            sram.ngspice("deck.sp", self.folder, minutes=0.01)
 
 
 if __name__ == "__main__":

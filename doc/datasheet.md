@@ -9,7 +9,7 @@
 | Clock | 100 MHz |
 | Read access | 2.83 ns at slow after trim (limit 5 ns) |
 | Standby | 1.99 uA at fast with CLK stopped and REFEN low |
-| Area | 6,253 um2 drawn: the bank (array, column slices, amplifiers and word-line rows) 6,053 um2 and the replica column 200 um2; about 1,100 um2 more estimated for the undrawn flops, predecoders, timing block and reference |
+| Area | 6,253 um2 drawn: the bank (array, column slices, amplifiers and word-line rows) 6,053 um2 and the replica column 200 um2, as the drawn core's sign-off measured them in the CI run of 5e64b6b; about 1,100 um2 more estimated for the undrawn flops, predecoders, timing block and reference, besides the reference's 2,508 um2 bypass MIM (Area below) |
 
 The array, the replica column, the column slices, the amplifiers and the word-line rows are drawn and extracted, while the flops, the predecoders, the timing block and the reference stay schematic with estimated wire loads. The summary above and the figures of this paragraph come from the CI run of commit 01d856b on 2026-12-27 (8 cores), which simulated the circuits as they stand: read access at slow after trim 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy per access 3.490 pJ at typical and 2.705 to 4.469 pJ over the corners; standby at fast 1.992 uA. That run did not sign off, since its power-up bench stopped at slow (README, Results). The generated tables below come from the CI run of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), whose whole record is in the README's results; 8642a50 predates the drawn column slices, amplifiers and word-line rows, so in its tables extracted means the drawn array and replica column, with the rest of the periphery schematic with estimated wire loads. When a CI run of these circuits signs off, its generated tables replace them. Each figure is marked extracted, schematic, model or logic.
 
@@ -214,7 +214,7 @@ The amplifiers' sample capacitors already lie over the amplifiers in the bank, b
 
 ## Against the flip-flop store
 
-The store that wispram replaces was rebuilt from the same ports (rtl/ffstore.sv) as 16 x 16 sg13g2 flip-flops, taken through the kit's stock OpenROAD flow at 100 MHz, and simulated in ngspice on the kit's standard-cell netlists with the flow's extracted wire capacitance and the macro's own stimulus, source impedance and Q load (`make ffstore`, recorded in the flip-flop store record, run on 2026-12-26 with the inputs of commit 2c46369). wispram's standby and energy come from the CI run of 01d856b, its area from the drawn outlines.
+The store that wispram replaces was rebuilt from the same ports (rtl/ffstore.sv) as 16 x 16 sg13g2 flip-flops, taken through the kit's stock OpenROAD flow at 100 MHz, and simulated in ngspice on the kit's standard-cell netlists with the flow's extracted wire capacitance and the macro's own stimulus, source impedance and Q load (`make ffstore`, recorded in the flip-flop store record, run on 2026-12-26 with the inputs of commit 2c46369). wispram's standby and energy come from the CI run of 01d856b, its drawn area from the drawn core's sign-off in the CI run of 5e64b6b.
 
 | Figure | Flip-flop store | wispram | Ratio |
 |---|---|---|---|

@@ -6,8 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-# the CPU line that benches/sram.py's ngspice() adds to a log, and ngspice's own rusage line, which is wall-clock time
-CPU = re.compile(r"^bench: ngspice CPU time, user and system \(seconds\) = ([0-9.]+)$", re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sram  # noqa: E402  (its cpu_seconds reads the CPU line that its ngspice() adds to a log)
+from bench_error import BenchError  # noqa: E402
+
+# ngspice's own rusage line, which is wall-clock time
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([0-9.]+)")
 WALL = re.compile(r"^== signoff run (\S+): (\d+) s wall$", re.M)
 BLOCK = re.compile(r"^<!-- budget -->\n.*?^<!-- end budget -->$", re.S | re.M)
@@ -41,10 +44,11 @@ def runs(folder):
         text = log.read_text(errors="replace")
         if not re.search(r"^Circuit: ", text, re.M):
             continue
-        times = CPU.findall(text)
-        if times:
-            cpu.append(float(times[-1]) / 60)
+        try:
+            cpu.append(sram.cpu_seconds(text) / 60)
             continue
+        except BenchError:
+            pass
         times = ELAPSED.findall(text)
         if times:
             timed.append(float(times[-1]) / 60)

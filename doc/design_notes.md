@@ -223,4 +223,4 @@ In the CI run of 01d856b (2026-12-27) the power-up bench's state with the access
 
 ## The simulation budget counted wall-clock time as CPU time
 
-The budget table and the benches' CPU figures read ngspice's "Total elapsed time" line, which a comment in benches/sram.py took for getrusage's user time. It is the wall-clock time since ngspice started: a deck run on a core shared with a busy loop printed 112.8 s where /usr/bin/time gave 45.9 s of user time (2026-12-27, on this machine). The table of the CI run of 5e64b6b summed 594.5 such minutes, against 558.6 minutes of user and system time for the whole of .ci/run by `time`, builds and flow included. Every ngspice run that a bench starts now goes through sram.ngspice(), which reads the process's CPU time from the operating system (os.wait4) and adds it as the last line of the log; the budget takes that line, and counts the plain decks that signoff runs itself, which have only ngspice's line, by their wall-clock time and says so. The CPU figures that earlier runs printed (the march parts, the model's block benches, the trip bench, the flip-flop store, and the 2,077 and 1,171 s of the reduced-array check) are wall-clock times of those processes.
+The budget table and the benches' CPU figures read ngspice's "Total elapsed time" line, which a comment in benches/sram.py took for getrusage's user time. It is the wall-clock time since ngspice started: a deck run on a core shared with a busy loop printed 112.8 s where /usr/bin/time gave 45.9 s of user time (2026-12-27, on this machine). The table of the CI run of 5e64b6b summed 594.5 such minutes, against 558.6 minutes of user and system time for the whole of .ci/run by `time`, builds and flow included. Every ngspice run that a bench starts now goes through sram.ngspice(), which reads the process's CPU time from the operating system (os.wait4) and adds it as the last line of the log; the budget takes that line, and counts the plain decks that signoff runs itself, which have only ngspice's line, by their wall-clock time and says so. The CPU figures that earlier runs printed from that line (the march parts, the model's block benches, the trip bench and the flip-flop store) are wall-clock times of those processes, as is any figure read from that line by hand.

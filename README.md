@@ -27,7 +27,7 @@ Every block is transistors on the kit's devices. The array, the replica column, 
 
 ## Results
 
-The tables below still come from the CI run of 8642a50, before the periphery was drawn. The CI run of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores) simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. Every other row of the run of 01d856b was met or pending, every planted fault was caught (4 of 4, the replica's load now at a hundred times its area), and the drawn core signed off (SIGNOFF PASS, 280 s). The run took 99.7 minutes of wall time, over the plan's 80: the five checkerboards and the march parts ran as nine ngspice processes on eight cores for about 45 minutes, and the core's own sign-off grew from 28 s to 280 s with the bank. Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below. The power-up bench now adds a 1 TOhm shunt to every node (design notes); `signoff sim` of that bench at slow ran through with it, and the CI run that landed it with aea95fd passed in 99.2 minutes, whose figures were not kept. The CI run of 5e64b6b on 2026-12-27, on the same circuits, gave every row a value, the same as above for each figure quoted here, and ended SIGNOFF OPEN for the macro, its one open row energy_corners at fast (listed in signoff/pending), and SIGNOFF PASS for the drawn core.
+The tables below still come from the CI run of 8642a50, before the periphery was drawn. The CI run of 01d856b on 2026-12-27 (a clean clone with an empty HOME, 8 cores) simulated every drawn cell as extracted and did not sign off: the power-up bench stopped at slow with "timestep too small" on the CE flop's master node during the supply ramp, in one of its four states, so dr6_idle, dr6_errors and dr6_states_set had no value there, and the generated tables cannot be written from it. Every other row of the run of 01d856b was met or pending, every planted fault was caught (4 of 4, the replica's load now at a hundred times its area), and the drawn core signed off (SIGNOFF PASS, 280 s). The run took 99.7 minutes of wall time, over the plan's 80: the five checkerboards and the march parts ran as nine ngspice processes on eight cores for about 45 minutes, and the core's own sign-off grew from 28 s to 280 s with the bank. Its figures, as signoff printed them: access at slow 2.829 ns; read-0 swing 229.9 to 272.1 mV over the five corners; energy at typical 3.490 pJ, and 2.705 to 4.469 pJ over the corners (energy_corners, pending at fast); standby at fast 1.992 uA with 1.475 uA in the periphery; model agreement 1.15 to 1.54 %; write margin 167.6 mV; release margin at least 406.5 ps; code 0 gives 236.2 and 221.1 mV at slow and sf; March C- and the mismatch samples without error. The energy by block of that run is in the table under "Energy by block" below. The power-up bench now adds a 1 TOhm shunt to every node (design notes); `signoff sim` of that bench at slow ran through with it, and the CI run that landed it with aea95fd passed in 99.2 minutes, whose figures were not kept. The CI run of 5e64b6b on 2026-12-27, on the same circuits, gave every row a value, the same as above for each figure quoted here, and ended SIGNOFF OPEN for the macro, its one open row energy_corners at fast (listed in signoff/pending), and SIGNOFF PASS for the drawn core; so did the CI run of 75cf4e8, with the same figures.
 
 All figures below, every row at every corner, come from one run: `.ci/run` on a clean clone of commit 8642a50 on 2026-12-26 (signoff 1.6c, 8 cores), which ended SIGNOFF PASS for the macro and for the drawn core, with nothing in signoff/pending. The commits after 8642a50 change documents, the scripts that write their tables and the files generated from this run (these tables, the model's parameter table and the datasheet's curves), and the model bench's wrapper, which now counts a read complete by the next rising edge as the transistor side does; that left the model bench's figure at typical unchanged (`signoff sim`, 2026-12-26). The CI run of 6ae8870, whose circuits are the same, gave the same value for every row. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 105 C; sf (slow NMOS, fast PMOS) is at 1.08 V and -40 C, fs at 1.08 V and 105 C. A dash is a corner at which the row is not judged.
 
@@ -252,26 +252,26 @@ The checkerboard, sense, codes, power-up, setup and hold and every trim search h
 The recorded 10-cycle run of the whole array at typical (`make timing`, design review DR8), on 2026-12-25 with the inputs of commit 1ae09ea and beside one other ngspice run: 0 errors, 465 s of CPU, that is 46.5 s per cycle, from 18,948 Newton iterations with 22.4 ms of device evaluation each over 3,041 transistors (about 7.4 us per transistor and iteration). That is nearly twice the plan's 25 s per cycle: the periphery and the replica column hold as many transistors as the array (1,505 against 1,536). The same deck under the default sparse solver, beside a full CI run on every core, took 702 s: a run slows by about half when every core is busy.
 
 <!-- budget -->
-Generated by doc/budget_table.py from the CI run of 5e64b6b on 2026-12-27, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro (energy_corners at fast, listed in signoff/pending). Core-minutes are the CPU time, user and system, of each ngspice run that a bench started, as the operating system accounted that process, summed over each bench's folder. A plain deck that signoff runs itself is counted by its wall-clock time instead (ngspice's own rusage line, which is wall-clock time, or the time from its command file to its log), which overstates its CPU time when it shared a core. Every ngspice run is single-threaded.
+Generated by doc/budget_table.py from the CI run of 75cf4e8 on 2026-12-27, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro (energy_corners at fast, listed in signoff/pending). Core-minutes are the CPU time, user and system, of each ngspice run that a bench started, as the operating system accounted that process, summed over each bench's folder. A plain deck that signoff runs itself is counted by its wall-clock time instead (ngspice's own rusage line, which is wall-clock time, or the time from its command file to its log), which overstates its CPU time when it shared a core. Every ngspice run is single-threaded.
 
 | Bench | Runs | Core-minutes | Longest run, minutes | Plan, core-minutes |
 |---|---|---|---|---|
-| march (trim at two temperatures, then six parts) (8 by wall-clock time) | 8 | 151.2 | 29.3 | 100 (longest part 20) |
-| checkerboard, five corners, with trim runs (15 by wall-clock time) | 15 | 177.2 | 31.1 | 90 |
-| sense, ten samples, with trim runs (30 by wall-clock time) | 30 | 88.5 | 3.6 | 70 |
-| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin (75 by wall-clock time) | 75 | 65.4 | 5.5 | 50 |
-| setup_hold, slow and fast (8 by wall-clock time) | 8 | 24.6 | 4.3 | 20 |
-| model, five corners (word line, replica, amplifier, short read) (20 by wall-clock time) | 20 | 39.9 | 4.5 | 25 |
-| drawn core's rows (signoff/core.toml), three corners (48 by wall-clock time) | 48 | 15.2 | 2.7 | 20, with the logic flow |
-| planted faults (compare_case, reference_footer, replica_load, strong_pullup) (61 by wall-clock time) | 61 | 32.5 | 3.5 | none |
-| all ngspice runs | 265 | 594.5 | 31.1 | 375 (cap 380) |
+| march (trim at two temperatures, then six parts) | 8 | 81.6 | 14.8 | 100 (longest part 20) |
+| checkerboard, five corners, with trim runs | 15 | 95.2 | 16.4 | 90 |
+| sense, ten samples, with trim runs | 30 | 67.3 | 2.6 | 70 |
+| codes, powerup, trim_start, sense_trip, vref_settle, retention, write_margin (42 by wall-clock time) | 75 | 45.8 | 3.8 | 50 |
+| setup_hold, slow and fast | 8 | 17.0 | 3.0 | 20 |
+| model, five corners (word line, replica, amplifier, short read) | 20 | 20.1 | 2.3 | 25 |
+| drawn core's rows (signoff/core.toml), three corners (48 by wall-clock time) | 48 | 9.9 | 1.8 | 20, with the logic flow |
+| planted faults (compare_case, reference_footer, replica_load, strong_pullup) (41 by wall-clock time) | 61 | 24.0 | 2.6 | none |
+| all ngspice runs | 265 | 361.0 | 16.4 | 375 (cap 380) |
 
-Wall time of each sign-off in the same run: signoff/core.toml 4.2 minutes, signoff/wispram.toml 88.6 minutes.
+Wall time of each sign-off in the same run: signoff/core.toml 2.7 minutes, signoff/wispram.toml 60.0 minutes.
 <!-- end budget -->
 
-The CI run of 5e64b6b on 2026-12-27 (a clean clone with an empty HOME, 8 cores) took 93.8 minutes of wall time (`real` of .ci/run): 4.2 for the drawn core and 88.6 for the macro, 73.4 of rows and 15.2 of planted faults. That is over the plan's 80 minutes on 8 cores, though inside CI's 120, and two runs passed the 30-minute cap on one ngspice process: the checkerboard's main run at slow (31.1 minutes) and at sf (31.0); the longest march part took 29.3. The drawn periphery made every deck larger: 594.5 core-minutes against the 479 of the run of 8642a50. CI gives signoff `-j 6` beside four march parts at once, so up to nine ngspice processes share the eight cores while the march runs, and the drawn core's sign-off takes about 4 minutes with the bank, where it took under one minute before. Bringing CI back under 80 minutes and the longest runs under 30 is open.
+The CI run of 75cf4e8 on 2026-12-27 (a clean clone with an empty HOME, 8 cores) took 63.3 minutes of wall time (`real` of .ci/run): 2.7 for the drawn core and 60.0 for the macro, 48.5 of rows and 11.5 of planted faults. That is inside the plan's 80 minutes on 8 cores, and no ngspice process took more than 16.4 minutes of CPU (18.7 by its wall-clock line, the checkerboard at slow) against the 30-minute cap. The CI run of 5e64b6b, earlier the same day on the same circuits and this machine, took 93.8 minutes, and two of its runs passed the cap: the checkerboard's main run at slow took 1,864 s there by ngspice's wall-clock line and 1,119 s in the run of 75cf4e8, and the whole of .ci/run used 557 minutes of user time by `time` there against 365 here. The machine itself ran about one and a half times slower during that run, and at that speed CI is over 80 minutes again: the budget holds at the speed of the run of 75cf4e8, with about a fifth in hand. CI gives signoff `-j 6` beside four march parts at once, so up to nine ngspice processes share the eight cores while the march runs.
 
-A 2-core machine cannot fit CI's 120 minutes: about 595 core-minutes on two cores is nearly five hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
+A 2-core machine cannot fit CI's 120 minutes: the 361 core-minutes of ngspice in the run of 75cf4e8 on two cores are three hours. Only this 8-core machine has been run (`nproc`, printed at the top of CI's log).
 
 ## Repository
 
